@@ -15,6 +15,7 @@ proc kit_header {} {
         ".param MC_PR_SWITCH=0"
         ".param mismatch_factor=1"
         ".param corner_factor=1"
+        ".param process_mc_factor=1"
     }
     foreach file {
         continuous/parameters_fet_tt.spice continuous/parameters_res_nom.spice
