@@ -1,0 +1,59 @@
+* ----------------------------------------------------------------------------
+* scr_up.spice    VDD-to-pad low-voltage-triggered SCR, isolated p-well
+* ----------------------------------------------------------------------------
+*
+* Kit diodes are called with rs_int=0, as the kit's own ESD diodes do. Their
+* series resistance becomes about 1e-11 ohm once ngspice divides it by the area
+* in um2, which leaves the node current unresolved below microamperes.
+* The n+/p and deep-n-well diodes get perim=0, because their sidewall charge
+* stops the transient at half the sidewall built-in voltage once forward
+* biased. Under the kit's scale that sidewall term is below 1e-20 F anyway.
+
+.subckt scr_up vdd pad vss
+
+* ---------------------------------------------------------------- anode
+* p+ anode and n+ anode in the n-well ring on VDD, 30 um wide
+ranode   vdd   an    0.4           $ p+ anode strip, 2 um, spreading
+xdanode  an    nw    sky130_fd_pr__diode_pd2nw_11v0  area=60  perim=64  rs_int=0  $ 2 x 30 um p+
+* The kit has no well resistor, so the pinched n-well under the p+ anode is a
+* plain R: about 2.5 kohm/sq over 6 um to the n+ anode, 30 um wide. With its
+* twin on the cathode side it shunts an emitter and sets Ih near 0.6 V / 500 ohm.
+rwell    vdd   nw    500  tc1=1.5e-3
+
+* ---------------------------------------------------------------- isolation
+xdsub    vss   vdd   sky130_fd_pr__model__parasitic__diode_ps2dn  area=1200  perim=0  $ 40 x 30 um
+
+* ---------------------------------------------------------------- blocking junction
+* n+ strip across the p-well edge, whose breakdown the core adds
+xdblock  pb    nw    sky130_fd_pr__diode_pw2nd_11v0  area=60  perim=0   rs_int=0  $ 2 x 30 um n+
+* Built-in forward diode from the pad to VDD along the outer p-well edge. The
+* p-well/deep-n-well diode of the kit quantizes the pad current in microampere
+* steps (its series resistance) and stalls a forward transient, so the p+/n-well
+* diode of the 11 V family stands in (breakdown 11.9 V or more).
+xdfwd    pad   vdd   sky130_fd_pr__diode_pd2nw_11v0  area=80  perim=36  rs_int=0  $ 1.2 A at 1.2 V
+
+* ---------------------------------------------------------------- trigger
+* Drain is the n+ across the well edge, source the n+ cathode. L = 1 um keeps
+* the off-current near 2 nA at 125 C and 5.5 V.
+xntrig   nw    gate  kn    pb    sky130_fd_pr__nfet_g5v0d10v5  w=40  l=1
++        ad=12  as=12  pd=41  ps=41
+
+* Gate coupling. The MIM lifts the gate on a fast VDD-to-pad rise for about
+* 100 kohm times the gate and MIM capacitance (some 14 ns). At DC the gate sits
+* on the pad, so the DC trigger is that of scr_down.
+xrgate   gate  pad   vss   sky130_fd_pr__res_high_po  w=0.35  l=100    $ 100 kohm
+xcgate   vdd   gate  sky130_fd_pr__cap_mim_m3_1  w=3.4  l=3.4       $ 25 fF
+
+* ---------------------------------------------------------------- cathode
+xdcath   pb    kn    sky130_fd_pr__diode_pw2nd_11v0  area=60  perim=0   rs_int=0  $ 2 x 30 um n+
+rcath    kn    pad   0.4           $ n+ cathode strip, 2 um, spreading
+* p-well under the n+ cathode to the p+ cathode, about 3 kohm/sq over 5 um,
+* 30 um wide
+rpwell   pb    pad   500  tc1=1.5e-3
+
+* ---------------------------------------------------------------- pnpn core
+* Base widths split the 13.1 um from p+ anode to n+ cathode at the well edge.
+ncore    an    nw    pb    kn    scr_up_core  width=30  wnw=5.6  wpb=7.5
+.model   scr_up_core  scr_core
+
+.ends scr_up
