@@ -11,8 +11,11 @@ xrser    pad    in_int vss  sky130_fd_pr__res_high_po  w=1.41 l=172
 * D_up has 2.4 times the area of D_dn so that their slopes of C(V) cancel near 1.5 V.
 * rs_int=0 because the kit's series resistance, divided by an area in um2, comes out
 * near 1e-11 ohm and drowns every other conductance on IN_INT at DC.
+* D_dn takes perim=0 because the sidewall charge of pw2nd_11v0 stops a transient
+* once IN_INT is 0.145 V below VSS (HBM NS). Its sidewall term is below 1e-20 F
+* under the kit's scale.
 xd_up    in_int vdd     sky130_fd_pr__diode_pd2nw_11v0  area=48 perim=28 rs_int=0
-xd_dn    vss    in_int  sky130_fd_pr__diode_pw2nd_11v0  area=20 perim=18 rs_int=0
+xd_dn    vss    in_int  sky130_fd_pr__diode_pw2nd_11v0  area=20 perim=0  rs_int=0
 
 * linear capacitance, brings IN_INT to about 0.33 pF
 xc_f     in_int vss     sky130_fd_pr__cap_mim_m3_1  w=10.5 l=10.5

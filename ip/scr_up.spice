@@ -30,7 +30,13 @@ xdblock  pb    nw    sky130_fd_pr__diode_pw2nd_11v0  area=60  perim=0   rs_int=0
 * p-well/deep-n-well diode of the kit quantizes the pad current in microampere
 * steps (its series resistance) and stalls a forward transient, so the p+/n-well
 * diode of the 11 V family stands in (breakdown 11.9 V or more).
-xdfwd    pad   vdd   sky130_fd_pr__diode_pd2nw_11v0  area=80  perim=36  rs_int=0  $ 1.2 A at 1.2 V
+xdfwd    pad   fwd   sky130_fd_pr__diode_pd2nw_11v0  area=80  perim=36  rs_int=0  $ 1.2 A at 1.2 V
+* Forward-path ballast. The diode current crosses the p-well and the deep n-well
+* to the anode ring, drawn to about 6 ohm. In PS that holds the pad above VDD by
+* I x 6 ohm, so scr_down fires near 7 ns with the 1 nF decoupling still near 4 V.
+* With a stiff diode VDD rides 1.2 V under the pad and reaches 9.8 V before
+* scr_down fires at 12 ns.
+rfwd     fwd   vdd   6
 
 * ---------------------------------------------------------------- trigger
 * Drain is the n+ across the well edge, source the n+ cathode. L = 1 um keeps

@@ -1,0 +1,150 @@
+..
+   ----------------------------------------------------------------------------
+   design_review.rst    design review findings of delta-guard
+   ----------------------------------------------------------------------------
+
+=======================
+1 Design review results
+=======================
+
+The plan was reviewed before design work by reviewers who had no part in it and
+who were given only the requirements and the plan. Each finding below is a
+failing case worked through the plan, with the fix that the design now carries
+and the bench or test that exercises it. Findings 14 and 15 come from a second
+reading of the plan. No limit of the specification was eased by any fix.
+
+The table lists every finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Bench or test
+   * - 1
+     - ND at -2 kV: the reverse diode of scr_down pulls VSS down through the
+       1 nF until scr_up fires near 11 V, so VSS stays near -9.5 V and the
+       pair sees 7.4 to 9.4 V gate to drain late in the pulse. PS leaves VDD
+       near +9.5 V the same way.
+     - high
+     - The trigger gate of scr_up is tied to the pad through about 100 kohm
+       and to VDD through about 25 fF of MIM, so a fast VDD-to-pad rise fires
+       it early and the two SCRs empty the decoupling. The DC trigger is
+       unchanged.
+     - hbm_ps, hbm_nd (rails_late_v printed), power_up
+   * - 2
+     - PS late in the pulse: with VDD left charged and no reference current,
+       vbp follows VDD and the tail and load PMOS see 7.5 to 9 V, which a
+       figure taken over the input pair alone does not show.
+     - high
+     - The locked figure covers both input gates against source, drain, bulk,
+       VDD and VSS. Every other transistor of follower and bias_mirror is
+       reported as oxide_all_late_v beside rails_late_v.
+     - all four HBM benches
+   * - 3
+     - Powered at 5.5 V with both SCRs on, VDD reaches VSS through scr_up, the
+       pad and scr_down. That path holds above about twice the holding
+       voltage, which the supply exceeds for the reference's devices
+       (section 5.3 of the reference).
+     - high
+     - The least on-voltage of each SCR is set to 3.0 to 3.5 V at 125 C, so
+       the series path needs more than 6 V to hold.
+     - recovery (both SCRs started on), scr_down_iv, scr_up_iv
+   * - 4
+     - The locked recovery rows cannot fire an SCR (the other SCR sees at most
+       6.5 V), so they pass by construction, and a holding-current rule is not
+       a turn-off test.
+     - medium
+     - Turn-off is judged by the load line on the 125 C curve:
+       V(I) + 10 kohm x I > 5.2 V for scr_up and > 2.7 V for scr_down past the
+       trigger.
+     - recovery (each SCR started on, both source levels)
+   * - 5
+     - Cold, a bounded multiplication acting on kit leakage (about 1e-18 A)
+       never reaches the milliamperes that fire the SCR, so the trigger moves
+       to the kit junction breakdown. A linear .dc also steps 1 mA at a time.
+     - medium
+     - The core carries a smooth breakdown current of its own with its own
+       temperature law. The I-V is taken at log-spaced forced currents, and
+       the trigger also on a transient ramp.
+     - scr_down_iv, scr_up_iv (trigger_v, trigger_ramp_v)
+   * - 6
+     - The 7 V late limit rests on the holding current, which the plan chose
+       freely. The reference's devices imply 3.5 to 5 mA, which would leave
+       more than 7 V in ND.
+     - medium
+     - Holding voltage and current follow from the well and substrate
+       resistors and the spacing written in the SCR subcircuits, and are
+       stated as model assumptions.
+     - scr_down_iv, scr_up_iv; the HBM repeat at 5 mA is not built yet
+   * - 7
+     - ngspice counts a source current into its + node, so
+       Im(I)/(2 pi f) reads about -1.1 pF and a lone maximum passes any
+       design.
+     - high
+     - C = -Im(i(Vpad))/(2 pi f), and a value of 0 or less fails the bench.
+     - pad_cap; known-answer deck on a 1 pF MIM in the unit tests
+   * - 8
+     - At the slow corners the kit raises MIM and junction capacitance by 13
+       to 21 %, so a 1.1 pF typical budget reaches 1.23 pF, and cutting C_f
+       instead drops the HBM time constant under 10 ns.
+     - high
+     - Budget of 1.0 pF at typical. The time constant is carried by R_ser of
+       about 40 kohm with about 0.33 pF on IN_INT.
+     - pad_cap and the HBM benches at every corner
+   * - 9
+     - The pair's gate capacitance couples fb onto IN_INT behind 10 kohm plus
+       R_ser, a doublet that costs about 6 % of loop gain and 5 degrees. A
+       fixed vbp would also move the tail current from 6 to 100 uA over
+       corners.
+     - medium
+     - Target of 9 MHz at typical. The loop bench feeds the pad through
+       10 kohm with the SCRs present and takes vbp from bias_mirror.
+     - loop at every corner
+   * - 10
+     - -70 dB of 1.2 V is 0.38 mV, under the default reltol, fourier's
+       interpolation on 1 us steps errs by 0.59 mV, and the default nfreqs
+       stops at the 9th harmonic.
+     - medium
+     - Last of at least three periods, tmax of 20 ns or less, tightened
+       reltol, nfreqs 11.
+     - thd; twin deck with a linear kit RC reads -100 dB or lower
+   * - 11
+     - out and fb are separate pins of input_core, so LVS passes an open-loop
+       amplifier and an unstrapped instance rails its output.
+     - medium
+     - Kept, so that the extracted loop can be broken in a bench. The pins
+       are placed side by side and delta_guard always joins them.
+     - ramp and thd through delta_guard; LVS of input_core once drawn
+   * - 12
+     - The plan's HBM arithmetic used 1.33 A and a trigger at 10 ns. The
+       100 pF in series with the 1 nF gives 91 pF, 1.2 A and a trigger 10.9
+       to 12.6 ns in.
+     - low
+     - Figures corrected.
+     - none needed
+   * - 13
+     - A 50 um2 pair and 20 um2 mirror give an offset sigma of about 2.9 mV
+       against the 3 mV stretch row.
+     - low
+     - Pair of at least 100 um2 a device, mirror of at least 50 um2.
+     - offset, 30 mismatch samples
+   * - 14
+     - PS: the 1 nF reaches about 9.5 V when scr_down fires, and scr_up then
+       holds VDD at the pad plus its on-voltage, above 7 V for over 100 ns.
+       The bias NMOS, the output PMOS and the fb gate (held low by OUT) then
+       see more than 7 V, which only oxide_all_late_v shows.
+     - high
+     - See section 2.
+     - hbm_ps (oxide_late_v, oxide_all_late_v, rails_late_v)
+   * - 15
+     - An SCR core whose pnp and npn loop gain exceeds one saturates its
+       middle junction and holds near 1 V plus I x R. Reaching 3 V at 2.5 mA
+       would take 800 ohm and drop 960 V at 1.2 A, so both SCRs in series
+       would latch across the 5.5 V supply.
+     - high
+     - See section 2.
+     - scr_down_iv, scr_up_iv (holding_v), recovery (both SCRs started on)
