@@ -21,7 +21,12 @@ xdanode  an    nw    sky130_fd_pr__diode_pd2nw_11v0  area=60  perim=64  rs_int=0
 rwell    vdd   nw    500  tc1=1.5e-3
 
 * ---------------------------------------------------------------- isolation
-xdsub    vss   vdd   sky130_fd_pr__model__parasitic__diode_ps2dn  area=1200  perim=0  $ 40 x 30 um
+* The deep-n-well/p-sub diode of the kit carries a fixed series resistance near
+* 1e-12 ohm under the kit's scale, which makes its reverse current numerical noise
+* of some 0.3 mA. On a floating rail (HBM ND) that noise drained the 1 nF from
+* -5.1 V to -6.4 V in 4 us. The p+/n-well diode of the 11 V family stands in,
+* with its area cut to give the 90 fF of the 40 x 30 um deep n-well.
+xdsub    vss   vdd   sky130_fd_pr__diode_pd2nw_11v0  area=120  perim=0  rs_int=0  $ 40 x 30 um
 
 * ---------------------------------------------------------------- blocking junction
 * n+ strip across the p-well edge, whose breakdown the core adds
