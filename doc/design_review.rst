@@ -148,3 +148,28 @@ The table lists every finding.
      - high
      - See section 2.
      - scr_down_iv, scr_up_iv (holding_v), recovery (both SCRs started on)
+
+=============================
+2 Fixes from the second review
+=============================
+
+Finding 14 held on the schematic. At tt the PS discharge charged the 1 nF
+through the forward diode of scr_up to 7.4 V at 10 ns and 9.8 V when scr_down
+fired at 12 ns, and VDD stayed above 7 V for about 290 ns. The locked figure
+oxide_late_v read 9.7 V (fb gate to VDD), and oxide_all_late_v 9.7 V on the
+second-stage NMOS. A local supply limiter for the buffer, as first suggested,
+cannot help the locked figure, because that figure holds the gates against the
+VDD rail itself. The forward diode of scr_up instead has a 6 ohm ballast in its
+well path, so the pad rises above VDD by the ballast drop and scr_down fires
+near 7 ns while the rails are near 4 V. The HBM benches at all five corners then
+give at most 4.9 V for oxide_late_v in PS and 6.2 V for oxide_all_late_v in any
+mode.
+
+Finding 15 held for a core with a loop gain above one. The core multiplies the
+pnp and npn transport currents by a smooth avalanche factor of the
+blocking-junction voltage, and their base transport factors (0.3 and 0.3 from
+the 13.1 um spacing) keep the unmultiplied loop gain below one. Conduction is
+therefore held only while the blocking junction stays reverse-biased near 2 V,
+which sets the least on-voltage at 3.18 to 3.20 V over all five corners. The
+recovery bench starts each SCR, and both in series, in the on state at 5.5 V
+and 125 C, and the pad and supply currents return to idle within 10 us.

@@ -10,3 +10,102 @@
 Each entry records a failure that a bench showed during design, its cause and
 the fix that the design now carries.
 
+1.1 Kit diode series resistance
+-------------------------------
+
+With the 11 V kit diodes on IN_INT, a phantom 6 to 9 uA flowed and the output
+sat 0.31 V low. Inside the SCRs a forced 1 nA read 65 uV. The kit divides its
+series resistance by an area given in um2, which leaves about 1e-11 ohm and
+drowns every other conductance on the node. Every pd2nw_11v0 and pw2nd_11v0
+instance is now called with rs_int=0, as the kit's own ESD diode wrappers do.
+
+1.2 Sidewall charge stops a transient
+-------------------------------------
+
+The pw2nd, ps2dn, pw2dn and pw2nd_05v5 diodes stop a transient with "timestep
+too small" once forward-biased by half their sidewall built-in voltage (0.145 V
+for pw2nd). HBM NS stalled at 2.36 ns on the clamp diode D_dn, and HBM ND at
+ff_hot at 2.8 ns. These diodes are called with perim=0. Under the kit's scale
+the sidewall term is below 1e-20 F.
+
+1.3 Parasitic well diodes of the kit
+------------------------------------
+
+The p-well/deep-n-well and deep-n-well/p-sub diodes of the kit carry a fixed
+series resistance near 1e-12 ohm, so their current reads in microampere steps
+and a forward transient needs 100k steps in 20 ns. In HBM ND the deep-n-well
+diode of scr_up drained the floating 1 nF from -5.1 V to -6.4 V in 4 us, which
+raised the late oxide figure from 5.1 to 6.2 V. The p+/n-well diode of the
+11 V family stands in for both junctions, sized for their capacitance. The
+n-well/p-sub model of the kit is a bare .model that the sign-off netlister
+cannot call from a cell, so the same stand-in serves there.
+
+1.4 Forced-current operating points
+-----------------------------------
+
+One operating point for each forced current failed at the snapback (5 of 81
+points). The I-V benches now step the current in log-spaced plateaus of one
+transient, 20 a decade, built by a control loop. The transient stalled through
+the snapback until the step was limited to 10 ns and pnjlim limiting was put
+on all three junctions of the core.
+
+1.5 SCR holding point
+---------------------
+
+The first core held at 3.64 V and 10 mA, a flat curve. A steep multiplication
+law (exponent 20, scale 2.0 V) with base transport of 0.3 and 0.3 from the
+13.1 um spacing gives 3.2 V at 0.7 to 1.8 mA. A multiplication temperature
+coefficient of 2.1e-3/K offsets the emitter drops. The holding current then sat
+at the 0.5 mA edge at 125 C, so the well and p-base resistors were set to
+500 ohm with a temperature coefficient of 1.5e-3/K.
+
+1.6 Gate-coupled trigger of scr_up
+----------------------------------
+
+On the 1.2 V/ns ramp scr_up fired at 6.84 V at ff_cold, too close to the 7 V
+target. The trigger NMOS was widened from 20 to 40 um (6.59 V), at about 2 nA
+of off-current at 125 C.
+
+1.7 Latched operating points with a forced pad
+----------------------------------------------
+
+With the pad held by a stiff source and 3.5 V across scr_up, the default
+operating-point search landed on a latched state (82 mA in pad_cap at 1.5 V).
+A DC sweep of the leakage bench latched an SCR at 4 V and 125 C. A forced
+voltage above the holding voltage has a second, conducting solution. pad_cap
+now finds its operating point by source stepping from zero (noopiter
+gminsteps=0), as at power-up, and refuses a pad current above 1 uA. The leakage
+bench ramps the pad in a 50 ms transient instead of a DC sweep.
+
+1.8 Follower phase margin and input time constant
+-------------------------------------------------
+
+With a 1.0 kohm nulling resistor the phase margin was 62.5 degrees at ff_hot.
+It was raised to 1.8 kohm, giving 71 degrees. R_ser times the IN_INT
+capacitance was 20.9 ns at ss_hot, so C_f was trimmed from 11 to 10.5 um a side
+(19.9 ns at ss_hot, 11.1 ns at ff_cold).
+
+1.9 HBM PS left the rails charged
+---------------------------------
+
+In PS the 1 nF charged through the forward diode of scr_up at 1.1 V/ns, so
+VDD reached 7.4 V at 10 ns and 9.8 V when scr_down fired at 12 ns. scr_up then
+fired through its gate coupling but held VDD above 7 V for about 290 ns. The
+fb gate, held near 0 V by OUT, saw 9.7 V against VDD (oxide_late_v, limit 7 V),
+and the second-stage NMOS 9.7 V. The forward diode of scr_up now has a 6 ohm
+ballast in its well path. The pad then rises above VDD by the ballast drop, so
+scr_down fires near 7 ns with the rails near 4 V. oxide_late_v in PS fell to
+4.3 to 4.9 V over the corners, with no change in PD, NS or ND.
+
+1.10 Bench faults
+-----------------
+
+- A switch that closed the HBM source leaked 2 nA when open (1e12 ohm), which
+  lifted the unpowered chip to 7.6 V before the discharge. The 100 pF now
+  starts from an initial condition behind a series source that falls to zero
+  in 100 ps.
+- With trapezoidal integration the recovery bench showed supply current
+  flipping by 44 uA every step after the kicks. The recovery and power-up
+  benches use Gear integration.
+- The first kick that started scr_up was driven from ground, lifted the pad to
+  6.3 V and reverse-biased scr_up. It is now driven from the pad.

@@ -39,3 +39,34 @@ The blocks are placed in the files below.
 | bias_mirror | ip/bias_mirror.spice | ibias vbp vdd vss |
 | SCR core | va/scr.va (Verilog-A, compiled by OpenVAF) | anode, n-well, p-base, cathode |
 
+## 2 Results
+
+RESULTS_TABLE
+
+## 3 Build and sign-off
+
+The two commands below are run from the project root. `make` compiles the SCR
+core to build/osdi/scr.osdi with OpenVAF. `make test` runs the unit tests of
+the project's own measurements and then `signoff run` on every configuration
+in signoff/.
+
+```
+make
+make test
+```
+
+The project needs these tools on the machine: `signoff` (the sign-off command,
+installed with the machine image), ngspice 45, OpenVAF, Tcl 8.6, GNU Make and
+the SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs the Debian packages among
+them and stops if one of the others is missing. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN`
+means that every failing item is on the open list, signoff/pending, which CI
+prints first.
+
+## 4 Documents
+
+The design review table is in doc/design_review.rst, and each design failure
+met during development is recorded in doc/failures.rst with its cause and fix.
+The reference for the protection scheme is J. Choi and C. Park, "A
+Thyristor-Only Input ESD Protection Scheme for CMOS RF ICs", Circuits and
+Systems, vol. 2, no. 3, 2011.
