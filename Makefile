@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all osdi test unit signoff clean
+.PHONY: all osdi test unit signoff hbm-sensitivity clean
 
 all: osdi
 
@@ -28,6 +28,10 @@ signoff: osdi
 	done; exit $$status
 
 test: unit signoff
+
+# records runs/hbm_sensitivity.txt, kept out of CI for its run time
+hbm-sensitivity: osdi
+	$(TCLSH) scripts/hbm_sensitivity.tcl
 
 clean:
 	rm -rf build

@@ -79,7 +79,8 @@ The table lists every finding.
      - Holding voltage and current follow from the well and substrate
        resistors and the spacing written in the SCR subcircuits, and are
        stated as model assumptions.
-     - scr_down_iv, scr_up_iv; the HBM repeat at 5 mA is not built yet
+     - scr_down_iv, scr_up_iv; make hbm-sensitivity repeats the HBM
+       benches at 5 mA
    * - 7
      - ngspice counts a source current into its + node, so
        Im(I)/(2 pi f) reads about -1.1 pF and a lone maximum passes any
@@ -173,3 +174,10 @@ therefore held only while the blocking junction stays reverse-biased near 2 V,
 which sets the least on-voltage at 3.18 to 3.20 V over all five corners. The
 recovery bench starts each SCR, and both in series, in the on state at 5.5 V
 and 125 C, and the pad and supply currents return to idle within 10 us.
+
+The record of make hbm-sensitivity (runs/hbm_sensitivity.txt) confirms
+finding 6. With the emitter shunts cut from 500 to 135 ohm the holding current
+is 5.0 mA at tt, and HBM ND then leaves 7.0 to 8.4 V on the input gate oxide
+after 10 ns at four of the five corners, against 4.4 to 5.9 V with the drawn
+shunts. The holding current of the model must therefore stay below 2.5 mA, and
+the datasheet states it as an assumption.
