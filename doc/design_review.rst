@@ -179,5 +179,5 @@ The record of make hbm-sensitivity (runs/hbm_sensitivity.txt) confirms
 finding 6. With the emitter shunts cut from 500 to 135 ohm the holding current
 is 5.0 mA at tt, and HBM ND then leaves 7.0 to 8.4 V on the input gate oxide
 after 10 ns at four of the five corners, against 4.4 to 5.9 V with the drawn
-shunts. The holding current of the model must therefore stay below 2.5 mA, and
-the datasheet states it as an assumption.
+shunts. The holding current of the model must therefore stay below 2.5 mA,
+which is an assumption of the model.
