@@ -7,11 +7,11 @@
 1 Design review results
 =======================
 
-The plan was reviewed before design work by reviewers who had no part in it and
-who were given only the requirements and the plan. Each finding below is a
-failing case worked through the plan, with the fix that the design now carries
-and the bench or test that exercises it. Findings 14 and 15 come from a second
-reading of the plan. No limit of the specification was eased by any fix.
+The plan went through an independent review before design work. Each finding
+below is a failing case worked through the plan, with the fix that the design
+now carries and the bench or test that exercises it. Findings 14 and 15 come
+from a second review of the plan and were checked by simulation during the
+first design. No limit of the specification was eased by any fix.
 
 The table lists every finding.
 

@@ -1,4 +1,9 @@
 oxide raw file written by ngspice
+
+* ----------------------------------------------------------------------------
+* oxide_raw.sp    raw files of a known divider for the reader
+* ----------------------------------------------------------------------------
+
 .subckt half a b
 r1 a n 1k
 r2 n b 1k
