@@ -2,6 +2,8 @@
 # snapback.tcl    trigger, holding and on-voltage of a forced-current sweep
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] wrdata.tcl]
+
 namespace eval snapback {
     variable drop_fraction 0.2
     variable on_current    1.2
@@ -12,17 +14,8 @@ namespace eval snapback {
 # Reads a wrdata table with a header (time, v(...), i(...)) and returns
 # {time voltage current} rows.
 proc snapback::read_sweep {path} {
-    if {![file readable $path]} {
-        error "no sweep file $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[llength $lines] < 2} {
-        error "sweep file $path holds no data"
-    }
-
-    set header [string tolower [lindex $lines 0]]
+    lassign [read_wrdata $path] header lines
+    set header [string tolower $header]
     set time_column    [lsearch -exact $header time]
     set voltage_column [lsearch -glob $header v(*)]
     set current_column [lsearch -glob $header i(*)]
@@ -31,20 +24,10 @@ proc snapback::read_sweep {path} {
     }
 
     set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {[llength $line] != [llength $header]} {
-            error "line $number of $path has [llength $line] fields, not [llength $header]"
-        }
+    foreach line $lines {
         set row {}
         foreach column [list $time_column $voltage_column $current_column] {
-            set value [lindex $line $column]
-            # string is double takes nan and inf, so any n is refused
-            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-                error "line $number of $path holds '$value', not a number"
-            }
-            lappend row [expr {double($value)}]
+            lappend row [expr {double([lindex $line $column])}]
         }
         lappend rows $row
     }
