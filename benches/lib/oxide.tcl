@@ -334,15 +334,18 @@ proc oxide::top_instance {deck cell} {
 # ---------------------------------------------------------------- stress
 
 # Gate pairs of TRANSISTORS, each {gate other label}, against the source,
-# drain, bulk and the two rails.
+# drain, bulk and the two rails. A pair of nets that an earlier device already
+# gave is left out, because worst keeps the first of equal values anyway.
 proc oxide::pairs {transistors vdd vss} {
     set pairs {}
+    set seen [dict create]
     foreach device $transistors {
         set gate [dict get $device gate]
         foreach {terminal net} [list source [dict get $device source] \
                 drain [dict get $device drain] bulk [dict get $device bulk] \
                 vdd $vdd vss $vss] {
-            if {$net ne $gate} {
+            if {$net ne $gate && ![dict exists $seen $gate $net]} {
+                dict set seen $gate $net 1
                 lappend pairs [list $gate $net "[dict get $device device] gate-$terminal"]
             }
         }
@@ -422,7 +425,6 @@ proc oxide::figures {folder {cell_files ""}} {
     }
 
     # input pair and the whole signal path
-    set follower_ports [dict get $netlist follower ports]
     set pair {}
     set path {}
     foreach device $every {
