@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all osdi test unit signoff hbm-sensitivity clean
+.PHONY: all osdi test unit signoff hbm-sensitivity ballast-window crossings clean
 
 all: osdi
 
@@ -29,9 +29,15 @@ signoff: osdi
 
 test: unit signoff
 
-# records runs/hbm_sensitivity.txt, kept out of CI for its run time
+# recorded studies, kept out of CI for their run time
 hbm-sensitivity: osdi
 	$(TCLSH) scripts/hbm_sensitivity.tcl
+
+ballast-window: osdi
+	$(TCLSH) scripts/ballast_window.tcl
+
+crossings: osdi
+	$(TCLSH) scripts/crossings.tcl
 
 clean:
 	rm -rf build

@@ -30,6 +30,10 @@ lhbm     hbm_l pad  7.5u
 vpace    pace 0  pulse(0 1 0 1p 1p 49p 100p 200)
 rpace    pace 0  1k
 
+* Gear integration, because the trapezoidal rule rings on the floating rail: the
+* anode diode current of scr_down changes sign every step after 1.5 us.
+.options method=gear
+
 .control
 tran 0.1n 5u
 set filetype=binary

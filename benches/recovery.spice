@@ -9,8 +9,10 @@ recovery: pad current after 100 mA injection and after an SCR started on
 * ---------------------------------------------------------------- one chip
 * Both the injection and the kicks end at 2.01 us, so every case is judged
 * from 12.01 us to 32.01 us. A kick drives the npn base of its SCR from its
-* cathode, so that it fires the SCR and does not lift the pad.
-.subckt rig params: level=0.3 inject=0 kick_down=0 kick_up=0
+* cathode, while a pad current of the same length forward-biases that SCR.
+* Without the pad current a cold SCR kicked from a 0.3 V pad carries only tens
+* of microamperes, below its holding current, and is never on.
+.subckt rig params: level=0.3 inject=0 kick_down=0 kick_up=0 push=0
 vsupply  vdd 0  {vdd}
 vsource  source 0  {level}
 rsource  source pad  10k
@@ -20,6 +22,7 @@ xsample  out 0  sky130_fd_pr__cap_mim_m3_1  w=70.56 l=70.56
 iinject  0 pad  pulse(0 {inject} 1u 10n 10n 990n 1)
 ikdown   0 xdut.xscr_down.pb  pulse(0 {kick_down} 1.9u 10n 10n 90n 1)
 ikup     pad xdut.xscr_up.pb  pulse(0 {kick_up} 1.9u 10n 10n 90n 1)
+ipush    0 pad  pulse(0 {push} 1.9u 10n 10n 90n 1)
 .ends rig
 
 * ---------------------------------------------------------------- cases
@@ -27,12 +30,12 @@ xpos_low      rig  level=0.3  inject=100m
 xpos_high     rig  level=2.7  inject=100m
 xneg_low      rig  level=0.3  inject=-100m
 xneg_high     rig  level=2.7  inject=-100m
-xon_down_low  rig  level=0.3  kick_down=5m
-xon_down_high rig  level=2.7  kick_down=5m
-xon_up_low    rig  level=0.3  kick_up=5m
-xon_up_high   rig  level=2.7  kick_up=5m
-xon_both_low  rig  level=0.3  kick_down=5m  kick_up=5m
-xon_both_high rig  level=2.7  kick_down=5m  kick_up=5m
+xon_down_low  rig  level=0.3  kick_down=5m  push=10m
+xon_down_high rig  level=2.7  kick_down=5m  push=10m
+xon_up_low    rig  level=0.3  kick_up=5m    push=-10m
+xon_up_high   rig  level=2.7  kick_up=5m    push=-10m
+xon_both_low  rig  level=0.3  kick_down=10m kick_up=10m  push=10m
+xon_both_high rig  level=2.7  kick_down=10m kick_up=10m  push=10m
 xidle_low     rig  level=0.3
 xidle_high    rig  level=2.7
 

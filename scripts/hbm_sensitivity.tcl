@@ -2,73 +2,28 @@
 # hbm_sensitivity.tcl    HBM benches repeated at 5 mA holding current
 # ----------------------------------------------------------------------------
 
-set root     [file normalize [file join [file dirname [info script]] ..]]
-set copy     [file join $root build sensitivity]
-set record   [file join $root runs hbm_sensitivity.txt]
+source [file join [file dirname [info script]] study.tcl]
+
+set record   [file join $study::root runs hbm_sensitivity.txt]
 set corners  {tt ss_cold ss_hot ff_cold ff_hot}
 set benches  {hbm_ps hbm_ns hbm_pd hbm_nd}
+set config   signoff/delta_guard.toml
 
 # The emitter shunts set Ih near 0.6 V over their resistance. 135 ohm gives
 # 5.0 mA at tt, against 1.3 mA with the drawn 500 ohm.
 set shunt_ohm 135
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# Returns the figures of the first line that `signoff sim` prints for BENCH.
-proc simulate {bench corner} {
-    if {[catch {exec signoff sim signoff/delta_guard.toml $bench --corner $corner 2>@1} output]} {
-        # signoff sim exits non-zero when a row is missed; its figures still count
-        if {![string match "$bench $corner*" $output]} {
-            error "$bench at $corner did not run: [lindex [split $output \n] 0]"
-        }
-    }
-    set line [lindex [split $output \n] 0]
-    if {![regexp "^$bench $corner\[^:\]*: (.*)$" $line -> list]} {
-        error "$bench at $corner gave no figures: $line"
-    }
-    set figures [dict create]
-    foreach pair [split $list ,] {
-        if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value] || ![string is double -strict $value]} {
-            error "$bench at $corner: unreadable figure '$pair'"
-        }
-        dict set figures $name $value
-    }
-    return $figures
-}
-
 # ---------------------------------------------------------------- copy
-file delete -force $copy
-file mkdir $copy
-foreach item {ip va benches signoff Makefile} {
-    file copy [file join $root $item] $copy
-}
+set copy [study::copy_project sensitivity]
 foreach cell {scr_down scr_up} {
-    set path [file join $copy ip $cell.spice]
-    set text [read_text $path]
-    set count [regsub -all -line {^(rwell|rsub|rpwell)(\s+\S+\s+\S+\s+)\d+} $text "\\1\\2$shunt_ohm" text]
-    if {$count != 2} {
-        error "$cell: 2 shunt resistors expected, $count found"
-    }
-    write_text $path $text
+    study::set_element $copy $cell {rwell|rsub|rpwell} $shunt_ohm 2
 }
-cd $copy
-exec make -s osdi >@stdout 2>@stderr
+exec make -s -C $copy osdi >@stdout 2>@stderr
 
 # ---------------------------------------------------------------- holding current
 set lines {}
 foreach corner $corners {
-    set figures [simulate scr_down_iv $corner]
+    set figures [dict get [study::simulate $copy $config scr_down_iv $corner] figures]
     lappend lines [format "%-8s  holding current %6.2f mA, holding voltage %5.3f V" \
         $corner [dict get $figures holding_ma] [dict get $figures holding_v]]
 }
@@ -79,7 +34,7 @@ lappend lines [format "%-8s  %-7s  %9s  %9s  %9s  %9s" \
     corner bench peak_v late_v rails_v all_late_v]
 foreach corner $corners {
     foreach bench $benches {
-        set figures [simulate $bench $corner]
+        set figures [dict get [study::simulate $copy $config $bench $corner] figures]
         lappend lines [format "%-8s  %-7s  %9.3f  %9.3f  %9.3f  %9.3f" $corner $bench \
             [dict get $figures oxide_peak_v] [dict get $figures oxide_late_v] \
             [dict get $figures rails_late_v] [dict get $figures oxide_all_late_v]]
@@ -91,5 +46,5 @@ set header [list \
     "HBM benches on the schematic with the SCR emitter shunts at $shunt_ohm ohm instead of 500 ohm." \
     "Limits of the input gate oxide: 12 V peak and 7 V after 10 ns." \
     ""]
-write_text $record "[join [concat $header $lines] \n]\n"
-puts [read_text $record]
+study::write_text $record "[join [concat $header $lines] \n]\n"
+puts [study::read_text $record]

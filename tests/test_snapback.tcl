@@ -27,7 +27,8 @@ check snapback_known_answer {
         && [near [dict get $result holding_v]  3.2  1e-9]
         && [near [dict get $result holding_ma] 2.0  1e-9]
         && [near [dict get $result on_v]       4.4  1e-9]
-        && [near [dict get $result loadline_v] 23.2 1e-9]}
+        && [near [dict get $result loadline_v] 23.2 1e-9]
+        && [near [dict get $result latch_free_kohm] 1.15 1e-9]}
 }
 
 # ---------------------------------------------------------------- both orders
@@ -55,6 +56,22 @@ check snapback_holding_later {
     expr {[near [dict get $result holding_v]  3.0  1e-9]
         && [near [dict get $result holding_ma] 10.0 1e-9]
         && [near [dict get $result loadline_v] 23.4 1e-9]}
+}
+
+# (5.5 V - V) / I at 1 mA and 2 mA: 2.5 and 1.25 kohm, then 0.5 and 1.25 kohm
+check snapback_latch_free_first {
+    set result [snapback::figures [concat {{1e-4 11.0} {1e-3 3.0} {2e-3 3.0}} $tail]]
+    near [dict get $result latch_free_kohm] 2.5 1e-9
+}
+
+check snapback_latch_free_later {
+    set result [snapback::figures [concat {{1e-4 11.0} {1e-3 5.0} {2e-3 3.0}} $tail]]
+    near [dict get $result latch_free_kohm] 1.25 1e-9
+}
+
+check snapback_latch_free_above_supply {
+    set result [snapback::figures {{1e-4 11.0} {1e-3 6.0} {1.0 6.5} {1.5 7.0}}]
+    near [dict get $result latch_free_kohm] 0.0 1e-12
 }
 
 # ---------------------------------------------------------------- bad input

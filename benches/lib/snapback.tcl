@@ -8,6 +8,7 @@ namespace eval snapback {
     variable drop_fraction 0.2
     variable on_current    1.2
     variable load_ohm      1e4
+    variable supply_v      5.5
 }
 
 # ---------------------------------------------------------------- input
@@ -76,6 +77,7 @@ proc snapback::figures {points} {
     variable drop_fraction
     variable on_current
     variable load_ohm
+    variable supply_v
 
     # snapback is the first fall of more than drop_fraction below the peak so far
     set peak -inf
@@ -100,6 +102,7 @@ proc snapback::figures {points} {
     set on_points [lrange $points $snap end]
     set holding_v inf
     set loadline_v inf
+    set latch_free_ohm 0.0
     foreach point $on_points {
         lassign $point current voltage
         if {$voltage < $holding_v} {
@@ -109,6 +112,12 @@ proc snapback::figures {points} {
         set line [expr {$voltage + $load_ohm * $current}]
         if {$line < $loadline_v} {
             set loadline_v $line
+        }
+
+        # A source of supply_v behind less than this holds the on-state point.
+        set ohm [expr {($supply_v - $voltage) / $current}]
+        if {$ohm > $latch_free_ohm} {
+            set latch_free_ohm $ohm
         }
     }
 
@@ -128,7 +137,8 @@ proc snapback::figures {points} {
     }
 
     return [dict create trigger_v $peak holding_v $holding_v \
-        holding_ma $holding_ma on_v $on_v loadline_v $loadline_v]
+        holding_ma $holding_ma on_v $on_v loadline_v $loadline_v \
+        latch_free_kohm [expr {1e-3 * $latch_free_ohm}]]
 }
 
 # ---------------------------------------------------------------- script

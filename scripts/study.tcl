@@ -1,0 +1,130 @@
+# ----------------------------------------------------------------------------
+# study.tcl    helpers of the recorded studies outside CI
+# ----------------------------------------------------------------------------
+
+namespace eval study {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+proc study::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc study::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# ---------------------------------------------------------------- project copy
+# Copies the sources into build/NAME, so that a study can change a cell
+# without touching the project, and returns the folder.
+proc study::copy_project {name} {
+    variable root
+    set copy [file join $root build $name]
+    file delete -force $copy
+    file mkdir $copy
+    foreach item {ip va benches signoff layout Makefile} {
+        if {[file exists [file join $root $item]]} {
+            file copy [file join $root $item] $copy
+        }
+    }
+    return $copy
+}
+
+# Replaces the value of every line "NAME NODE NODE VALUE" of a cell in the
+# copy, and fails unless exactly count lines changed.
+proc study::set_element {copy cell element value count} {
+    set path [file join $copy ip $cell.spice]
+    set text [read_text $path]
+    set changed [regsub -all -line "^($element)(\\s+\\S+\\s+\\S+\\s+)\[0-9.eE+-\]+\\S*" \
+        $text "\\1\\2$value" text]
+    if {$changed != $count} {
+        error "$cell: $count lines of $element expected, $changed found"
+    }
+    write_text $path $text
+}
+
+# ---------------------------------------------------------------- sim output
+# Reads what `signoff sim` printed for one bench and returns a dict with
+# figures (name to value, from the first figure line) and rows (a list of
+# {name status value unit bounds where}).
+proc study::parse_sim {bench text} {
+    set figures {}
+    set rows {}
+    foreach line [split $text \n] {
+        if {$figures eq {} && [regexp "^$bench \[^:\]*: (.+)$" $line -> list]} {
+            set figures [dict create]
+            foreach pair [split $list ,] {
+                if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]
+                    || ![string is double -strict $value]} {
+                    error "$bench: unreadable figure '$pair'"
+                }
+                dict set figures $name $value
+            }
+        } elseif {[string match "row *" $line]} {
+            if {![regexp {^row (\w+), (met|missed|measured)(?: on the schematic)?: (\S+) ?(\S*) \(([^)]*)\) at (.+)$} \
+                    $line -> name status value unit bounds where]
+                || ![string is double -strict $value]} {
+                error "$bench: unreadable row line '$line'"
+            }
+            lappend rows [list $name $status $value $unit [parse_bounds $bounds] $where]
+        }
+    }
+    if {$figures eq {}} {
+        error "$bench printed no figures"
+    }
+    return [dict create figures $figures rows $rows]
+}
+
+# "at least 3, at most 3.5" becomes {3 3.5}; a missing side is {}.
+proc study::parse_bounds {text} {
+    set low {}
+    set high {}
+    foreach part [split $text ,] {
+        set part [string trim $part]
+        if {[regexp {^at least (\S+)$} $part -> value] && [string is double -strict $value]} {
+            set low $value
+        } elseif {[regexp {^at most (\S+)$} $part -> value] && [string is double -strict $value]} {
+            set high $value
+        } else {
+            error "unreadable bound '$part'"
+        }
+    }
+    return [list $low $high]
+}
+
+# Least distance from value to a bound, as a fraction of that bound; negative
+# when the bound is missed.
+proc study::margin {value bounds} {
+    lassign $bounds low high
+    set margins {}
+    if {$low ne {}} {
+        lappend margins [expr {($value - $low) / max(abs($low), 1e-30)}]
+    }
+    if {$high ne {}} {
+        lappend margins [expr {($high - $value) / max(abs($high), 1e-30)}]
+    }
+    if {$margins eq {}} {
+        error "no bound to measure a margin against"
+    }
+    return [tcl::mathfunc::min {*}$margins]
+}
+
+# ---------------------------------------------------------------- simulation
+# Runs one bench at one corner of a configuration, from folder, and returns
+# what parse_sim makes of it. A missed row still returns its figures.
+proc study::simulate {folder config bench corner args} {
+    set command [list signoff sim $config $bench --corner $corner --samples 0 {*}$args]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec -ignorestderr {*}$command 2>@1} output]
+    cd $here
+    if {$status && ![regexp -line "^$bench $corner" $output]} {
+        error "$bench at $corner did not run: [lindex [split $output \n] 0]"
+    }
+    return [parse_sim $bench $output]
+}
