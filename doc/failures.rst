@@ -109,3 +109,16 @@ scr_down fires near 7 ns with the rails near 4 V. oxide_late_v in PS fell to
   benches use Gear integration.
 - The first kick that started scr_up was driven from ground, lifted the pad to
   6.3 V and reverse-biased scr_up. It is now driven from the pad.
+
+1.11 No n-well/p-sub diode
+--------------------------
+
+The sign-off netlister turns every element whose model name starts with
+sky130_fd_pr__ into a subcircuit call, so the bare n-well/p-sub .model of the
+kit's ngspice library cannot be called, and the combined model library has no
+such diode. A renamed copy would simulate but would not follow the corners,
+because its junction multipliers are set in per-corner files. The reverse
+diode of scr_down from VSS to the pad is therefore a pd2nw_11v0 stand-in. For
+the same reason the n-well of the input pair, which sits on the tail node, has
+no well diode to VSS in the schematic, so its junction capacitance (a few tens
+of femtofarads on the tail) is missing from the loop and THD benches.
