@@ -20,19 +20,28 @@ proc study::write_text {path text} {
 }
 
 # ---------------------------------------------------------------- project copy
-# Copies the sources into build/NAME, so that a study can change a cell
-# without touching the project, and returns the folder.
+# Copies the committed sources of HEAD into build/NAME and returns the folder.
+# Work in progress in the tree never reaches a study, and its record names the
+# commit.
 proc study::copy_project {name} {
     variable root
     set copy [file join $root build $name]
     file delete -force $copy
     file mkdir $copy
+    set items {}
     foreach item {ip va benches signoff layout Makefile} {
-        if {[file exists [file join $root $item]]} {
-            file copy [file join $root $item] $copy
+        if {[exec git -C $root ls-tree --name-only HEAD $item] ne ""} {
+            lappend items $item
         }
     }
+    exec git -C $root archive HEAD {*}$items | tar -x -C $copy
+    exec make -s -C $copy osdi >@stdout 2>@stderr
     return $copy
+}
+
+proc study::commit {} {
+    variable root
+    return [exec git -C $root rev-parse --short HEAD]
 }
 
 # Replaces the value of every line "NAME NODE NODE VALUE" of a cell in the
