@@ -59,8 +59,8 @@ foreach crossing $crossings {
             set limit [string trim "[expr {$low ne {} ? ">= $low" : ""}] [expr {$high ne {} ? "<= $high" : ""}]"]
             set line [format "  %-12s %-34s %12.5g %-4s %-16s %7.1f %%  %s" $bench $row_name \
                 $value $unit $limit [expr {100.0 * $margin}] $flag]
-            set at [lrange [split $where " "] 1 end]
-            if {$at ne {}} {
+            regsub {^\S+\s*} $where {} at
+            if {$at ne ""} {
                 append line " ($at)"
             }
             lappend lines [string trimright $line]
