@@ -5,13 +5,16 @@
 OPENVAF ?= openvaf
 TCLSH   ?= tclsh
 SIGNOFF ?= signoff
+MAGIC   ?= magic
+KLAYOUT ?= klayout
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all osdi test unit signoff hbm-sensitivity ballast-window crossings clean
+.PHONY: all osdi layout layout-png test unit signoff hbm-sensitivity ballast-window crossings clean
 
-all: osdi
+all: osdi layout build/extracted/input_core_sim.spice
 
 osdi: build/osdi/scr.osdi
 
@@ -19,10 +22,27 @@ build/osdi/scr.osdi: va/scr.va
 	@mkdir -p $(dir $@)
 	$(OPENVAF) $< -o $@
 
+layout: build/gds/input_core.gds
+
+build/gds/input_core.gds: layout/input_core.tcl
+	@mkdir -p $(dir $@)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+
+# Magic's extraction, then the netlist that the benches simulate
+build/extracted/input_core.spice: build/gds/input_core.gds ip/input_core.spice ip/follower.spice
+	$(SIGNOFF) extract signoff/input_core.toml input_core -D simulated=
+
+build/extracted/input_core_sim.spice: build/extracted/input_core.spice layout/extracted.tcl
+	$(TCLSH) layout/extracted.tcl $< $@
+
+# committed view of the layout, for the documents
+layout-png: build/gds/input_core.gds layout/plot.py
+	$(KLAYOUT) -zz -rd gds=$< -rd png=doc/input_core_layout.png -r layout/plot.py
+
 unit: osdi
 	$(TCLSH) tests/run.tcl
 
-signoff: osdi
+signoff: osdi layout build/extracted/input_core_sim.spice
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

@@ -11,7 +11,8 @@ The plan went through an independent review before design work. Each finding
 below is a failing case worked through the plan, with the fix that the design
 now carries and the bench or test that exercises it. Findings 14 and 15 come
 from a second review of the plan and were checked by simulation during the
-first design. No limit of the specification was eased by any fix.
+first design. Findings 16 to 22 come from a review of the first design on its
+schematic (section 3). No limit of the specification was eased by any fix.
 
 The table lists every finding.
 
@@ -181,3 +182,84 @@ is 5.0 mA at tt, and HBM ND then leaves 7.0 to 8.4 V on the input gate oxide
 after 10 ns at four of the five corners, against 4.4 to 5.9 V with the drawn
 shunts. The holding current of the model must therefore stay below 2.5 mA,
 which is an assumption of the model.
+
+===============================
+3 Review of the first schematic
+===============================
+
+The first complete schematic was reviewed by simulation at every corner and
+at the range crossings. The table lists each case with its fix and the run
+that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Bench or run
+   * - 16
+     - At -40 C the scr_down kick with the pad driven from 0.3 V peaked at
+       0.032 to 0.034 mA of anode current, below the holding current, so the
+       started-on case never started the SCR cold. The started-on rows ran at
+       125 C only.
+     - medium
+     - Each kick now adds a 10 mA pad current of the same 90 ns that
+       forward-biases the kicked SCR, and the kick for both SCRs drives each
+       base with 10 mA. The started-on rows run at -40 C and 125 C at each
+       process, and every peak anode current must reach 2.5 mA, the top of
+       the holding-current range. The least peak is 3.6 mA (both SCRs, scr_up,
+       pad from 0.3 V, ss at -40 C).
+     - recovery, rows recovery_on_* at -40 C and 125 C
+   * - 17
+     - After 1.5 us of HBM PS the anode diode current of scr_down changed sign
+       at every time step under trapezoidal integration.
+     - low
+     - Gear integration in the four HBM benches. The oxide figures moved by
+       1 mV or less at tt.
+     - hbm_ps, hbm_ns, hbm_pd, hbm_nd
+   * - 18
+     - The PS late figures rest on the 6 ohm forward-path ballast of scr_up,
+       which is not drawn. Below about 3 ohm VDD is left above 7 V after
+       10 ns.
+     - high
+     - The window was swept at tt and ff_cold in PS and PD. Every row holds
+       from 3 ohm to at least 100 ohm, and at 2.5 ohm every transistor of
+       the buffer sees 7.00 to 7.05 V after 10 ns. The pad ring must draw
+       the ballast at 3 to 100 ohm.
+     - make ballast-window (runs/ballast_window.txt)
+   * - 19
+     - A fired SCR holds about 0.75 mA at 3.2 V, so at 5.5 V and 125 C it
+       stays on from a pad source under about 3.2 kohm.
+     - high
+     - The I-V benches print latch_free_kohm, the greatest (5.5 V - V) / I
+       past the trigger, and own rows hold it at 5 kohm or less at the hot
+       corners. It reads 3.27 kohm for both SCRs.
+     - scr_down_iv, scr_up_iv (rows scr_down_latch_free, scr_up_latch_free)
+   * - 20
+     - The open row on the missing n-well/p-sub diode said more than was
+       seen.
+     - low
+     - The row now states that the sign-off netlister renames only kit
+       model names, that the combined library lacks the diode, and that a
+       renamed copy would not follow the corners. The failure log notes the
+       missing well diode of the input pair's n-well.
+     - signoff/pending (scr_well_diode)
+   * - 21
+     - At ss with low passives and -40 C the scr_up ramp trigger reached
+       6.94 V against 7 V, and HBM ND left 6.21 V after 10 ns.
+     - medium
+     - Both cases are listed in the README with the other crossing figures.
+       No row is missed at any crossing.
+     - make crossings (runs/crossings.txt)
+   * - 22
+     - The README gave several figures in one cell without the run that
+       made them, called every device a 5 V device and gave the holding
+       current of the sensitivity run as 5 mA.
+     - low
+     - One figure a cell, each with its run and view. The device list names
+       the 11 V diodes, res_high_po and the MIM capacitors. The sensitivity
+       run sets 3.2 to 7.1 mA by corner.
+     - README

@@ -38,9 +38,4 @@ xload    out  vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=180 l=2
 xcc      n1   nz   sky130_fd_pr__cap_mim_m3_1  w=49 l=49
 xrz      nz   out  vss  sky130_fd_pr__res_high_po  w=1.41 l=7
 
-* wire load
-cw_out   out  vss  50f
-cw_vbp   vbp  vss  30f
-cw_n1    n1   vss  10f
-
 .ends follower

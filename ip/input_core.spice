@@ -23,7 +23,4 @@ xc_f     in_int vss     sky130_fd_pr__cap_mim_m3_1  w=10.5 l=10.5
 * buffer
 xbuf     in_int fb out vbp vdd vss  follower
 
-* wire load
-cw_in    in_int vss  20f
-
 .ends input_core

@@ -93,6 +93,53 @@ check oxide_top_instance {
           eq {xdut {pad out vdd vss ibias}}}
 }
 
+# ---------------------------------------------------------------- simulated netlist
+# With no cell files, the figures come from the run folder's own cells.spice
+# and the deck, whose title line is skipped.
+check oxide_reads_run_folder {
+    expr {[oxide::figures $oxide_case] eq [oxide::figures $oxide_case $oxide_cells]}
+}
+
+# A flat core as Magic extracts it, with a split pair and a dummy. The dummy,
+# counted, would give 15 V (out against vbp at 16 ns).
+set oxide_flat_core {.subckt input_core pad out fb vbp vdd vss
+x0  pad in_int vss  sky130_fd_pr__res_high_po w=0.35 l=40
+x1  xamp.d1 in_int xamp.tail xamp.tail  sky130_fd_pr__pfet_g5v0d10v5 w=5 l=10
+x2  xamp.d1 in_int xamp.tail xamp.tail  sky130_fd_pr__pfet_g5v0d10v5 w=5 l=10
+x3  xamp.d2 fb xamp.tail xamp.tail  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10
+x4  xamp.d1 xamp.d1 vss vss  sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5
+x5  out xamp.d2 vss vss  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1
+x6  xamp.tail vbp vdd vdd  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2
+x7  out out out vbp  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1
+x8  xamp.d2 out  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends input_core}
+
+proc oxide_flat_folder {} {
+    set text [read_text [file join $::oxide_case cells.spice]]
+    if {![regexp {\.subckt input_core.*?\.ends input_core} $text core]} {
+        error "no input_core in the case"
+    }
+    set folder [oxide_variant flat [list cells.spice [list $core $::oxide_flat_core]]]
+    return $folder
+}
+
+check oxide_flat_core {
+    set figures [oxide::figures [oxide_flat_folder]]
+    lassign [oxide_figure $figures oxide_peak_v] peak peak_time peak_label
+    lassign [oxide_figure $figures oxide_late_v] late late_time late_label
+    lassign [oxide_figure $figures oxide_all_late_v] all all_time all_label
+    expr {[near $peak 11.0 1e-9] && $peak_label eq "xdut.xcore.x1 gate-vss"
+          && [near $late 7.9 1e-9] && $late_label eq "xdut.xcore.x3 gate-vdd"
+          && [near $all 9.0 1e-9] && $all_label eq "xdut.xcore.x6 gate-drain"}
+}
+
+# Gate on out: out is fb, which delta_guard joins to it, so this is the pair.
+check oxide_pair_gate_on_out {
+    set folder [oxide_variant gate_on_out {cells.spice {{xm2  d2 inn tail} {xm2  d2 out tail}}}]
+    lassign [oxide_figure [oxide::figures $folder] oxide_late_v] value time label
+    expr {[near $value 7.9 1e-9] && $label eq "xdut.xcore.xamp.xm2 gate-vdd"}
+}
+
 # ---------------------------------------------------------------- worst pair
 check oxide_peak {
     lassign [oxide_figure [oxide::figures $oxide_case $oxide_cells] oxide_peak_v] value time label
@@ -192,8 +239,19 @@ check_error oxide_no_netlist {
 }
 
 check_error oxide_pair_not_found {
-    set folder [oxide_variant no_pair {cells.spice {{xm2  d2 inn tail} {xm2  d2 out tail}}}]
+    set folder [oxide_variant no_pair {cells.spice {{xm2  d2 inn tail} {xm2  d2 d1 tail}}}]
     oxide::figures $folder [list [file join $folder cells.spice]]
+}
+
+check_error oxide_two_cores {
+    set folder [oxide_variant two_cores {cells.spice {{xbias      ibias vbp vdd vss  bias_mirror}
+        {xbias      ibias vbp vdd vss  bias_mirror
+xcore2     pad out out vbp vdd vss  input_core}}}]
+    oxide::figures $folder [list [file join $folder cells.spice]]
+}
+
+check_error oxide_cell_defined_twice {
+    oxide::read_netlist [list [file join $oxide_case cells.spice] [file join $oxide_case cells.spice]]
 }
 
 check_error oxide_port_count {

@@ -4,7 +4,6 @@
 
 namespace eval oxide {
     variable late_s   10e-9
-    variable cells    {ip/delta_guard.spice ip/input_core.spice ip/follower.spice ip/bias_mirror.spice}
     variable raw_name hbm.raw
 }
 
@@ -193,16 +192,20 @@ proc oxide::instance {line} {
 }
 
 # Reads subcircuits from FILES into a dict: name -> {ports LIST instances LIST},
-# each instance being {name nodes model}.
-proc oxide::read_netlist {files} {
+# each instance being {name nodes model}. The first line of each file in DECKS
+# is a title and is skipped.
+proc oxide::read_netlist {files {decks {}}} {
     set cells [dict create]
-    foreach file $files {
+    foreach file [concat $files $decks] {
         if {![file isfile $file]} {
             error "no netlist $file"
         }
         set channel [open $file r]
         set text [read $channel]
         close $channel
+        if {$file in $decks} {
+            set text [join [lrange [split $text \n] 1 end] \n]
+        }
 
         set current ""
         foreach line [spice_lines $text] {
@@ -213,6 +216,9 @@ proc oxide::read_netlist {files} {
                         error "$file: subcircuit inside $current"
                     }
                     set current [lindex $words 1]
+                    if {[dict exists $cells $current]} {
+                        error "$file: subcircuit $current defined twice"
+                    }
                     set ports {}
                     foreach word [lrange $words 2 end] {
                         if {[string first = $word] >= 0 || $word eq "params:"} {
@@ -401,18 +407,55 @@ proc oxide::worst {raw pairs from} {
 
 # ---------------------------------------------------------------- report
 
-# Figures of one HBM run in FOLDER, as {name value time label} records.
+# Full names of the follower's two inputs, in_int and fb of the one
+# input_core below delta_guard, which hold in a flat extracted core too.
+proc oxide::core_inputs {netlist top nets} {
+    set map [dict create]
+    foreach port [dict get $netlist delta_guard ports] net $nets {
+        dict set map $port $net
+    }
+    set found {}
+    foreach instance [dict get $netlist delta_guard instances] {
+        lassign $instance name nodes model
+        if {$model eq "input_core"} {
+            lappend found [list $name $nodes]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "[llength $found] instances of input_core in delta_guard, expected one"
+    }
+    lassign [lindex $found 0] name nodes
+    if {![dict exists $netlist input_core]} {
+        error "no subcircuit input_core"
+    }
+    set index [lsearch -exact [dict get $netlist input_core ports] fb]
+    if {$index < 0} {
+        error "input_core has no port fb"
+    }
+    set fb [lindex $nodes $index]
+    if {[dict exists $map $fb]} {
+        set fb [dict get $map $fb]
+    } else {
+        set fb $top.$fb
+    }
+    return [list $top.$name.in_int $fb]
+}
+
+# Figures of one HBM run in FOLDER, as {name value time label} records. The
+# cells are read from the netlist that the run simulated, its cells.spice and
+# the deck, unless CELL_FILES are given.
 proc oxide::figures {folder {cell_files ""}} {
     variable late_s
-    variable cells
     variable raw_name
+    set deck [file join $folder run.sp]
     if {$cell_files eq ""} {
-        set cell_files $cells
+        set netlist [read_netlist [list [file join $folder cells.spice]] [list $deck]]
+    } else {
+        set netlist [read_netlist $cell_files]
     }
 
     set raw [read_raw [file join $folder $raw_name]]
-    lassign [top_instance [file join $folder run.sp] delta_guard] top nets
-    set netlist [read_netlist $cell_files]
+    lassign [top_instance $deck delta_guard] top nets
     set every [transistors $netlist delta_guard $top $nets]
 
     set ports [dict get $netlist delta_guard ports]
@@ -425,24 +468,30 @@ proc oxide::figures {folder {cell_files ""}} {
     }
 
     # input pair and the whole signal path
+    # A dummy, with drain, gate and source on one net, carries no signal and
+    # is left out, as LVS drops it.
+    set inputs [core_inputs $netlist $top $nets]
     set pair {}
     set path {}
     foreach device $every {
         set chain [dict get $device chain]
-        if {"follower" in $chain || "bias_mirror" in $chain} {
+        set gate [dict get $device gate]
+        if {$gate eq [dict get $device drain] && $gate eq [dict get $device source]} {
+            continue
+        }
+        if {"input_core" in $chain || "bias_mirror" in $chain} {
             lappend path $device
         }
-        if {[lindex $chain end] eq "follower" && [dict get $device type] eq "pfet"
-                && [dict get $device local_gate] in {inp inn}} {
+        if {"input_core" in $chain && [dict get $device type] eq "pfet" && $gate in $inputs} {
             lappend pair $device
         }
     }
-    set gates [lsort [lmap device $pair {dict get $device local_gate}]]
-    if {$gates ne {inn inp}} {
-        error "input pair gates on '$gates', expected one on inp and one on inn"
+    set gates [lsort -unique [lmap device $pair {dict get $device gate}]]
+    if {$gates ne [lsort $inputs]} {
+        error "input pair gates on '$gates', expected [join $inputs { and }]"
     }
     if {![dict exists $netlist bias_mirror] || [llength $path] <= 2} {
-        error "no transistors of follower and bias_mirror found below delta_guard"
+        error "no transistors of input_core and bias_mirror found below delta_guard"
     }
 
     set pair_pairs [pairs $pair $vdd $vss]
