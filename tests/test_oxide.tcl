@@ -64,6 +64,22 @@ check oxide_raw_binary_equals_ascii {
           && [llength [dict get $binary time]] > 5 && $worst < 1e-12}
 }
 
+check oxide_raw_wanted_only {
+    set folder [file join $::scratch oxide_ngspice]
+    set binary [oxide::read_raw [file join $folder hbm.raw] {xdut.n}]
+    set ascii  [oxide::read_raw [file join $folder ascii.raw]]
+    set worst 0.0
+    foreach one [dict get $binary vectors xdut.n] two [dict get $ascii vectors xdut.n] {
+        set worst [expr {max($worst, abs($one - $two))}]
+    }
+    expr {[lsort [dict keys [dict get $binary vectors]]] eq {time xdut.n}
+          && [llength [dict get $binary vectors xdut.n]] > 5 && $worst < 1e-12}
+}
+
+check_error oxide_raw_wanted_missing {
+    oxide::read_raw [file join $oxide_case hbm.raw] {pad xdut.nowhere}
+}
+
 # ---------------------------------------------------------------- netlist reader
 check oxide_netlist_devices {
     set netlist [oxide::read_netlist $oxide_cells]

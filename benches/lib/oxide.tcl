@@ -11,23 +11,32 @@ namespace eval oxide {
 
 # Reads an ngspice raw file, ASCII or binary, into a dict: time, the list of
 # sample times, and vectors, a dict from lower-case name to its samples.
-# Node voltages are keyed by the bare node name, without v( ).
-proc oxide::read_raw {path} {
+# Node voltages are keyed by the bare node name, without v( ). With WANTED,
+# only those vectors are kept, and each must be there. An extracted core
+# leaves hundreds of device-internal nodes in the file, which would not fit in
+# memory as Tcl lists for several runs at once.
+proc oxide::read_raw {path {wanted {}}} {
     if {![file isfile $path]} {
         error "no raw file $path"
     }
+    # header, line by line, so that the samples stay one byte array
     set channel [open $path r]
     fconfigure $channel -translation binary
-    set data [read $channel]
-    close $channel
-
-    # header
-    if {![regexp -indices -lineanchor {^(Values|Binary):\n} $data marker]} {
+    set header {}
+    set binary ""
+    while {[gets $channel line] >= 0} {
+        if {$line in {Values: Binary:}} {
+            set binary [expr {$line eq "Binary:"}]
+            break
+        }
+        lappend header $line
+    }
+    if {$binary eq ""} {
+        close $channel
         error "$path: no Values: or Binary: line"
     }
-    set header [split [string range $data 0 [lindex $marker 0]-1] \n]
-    set binary [string equal [string range $data {*}$marker] "Binary:\n"]
-    set body   [string range $data [lindex $marker 1]+1 end]
+    set body [read $channel]
+    close $channel
 
     set flags     ""
     set variables ""
@@ -71,6 +80,19 @@ proc oxide::read_raw {path} {
         error "$path: first vector is [lindex $names 0], not time"
     }
 
+    # columns kept
+    if {![llength $wanted]} {
+        set wanted $names
+    }
+    set columns {}
+    foreach name [lsort -unique [concat time $wanted]] {
+        set column [lsearch -exact $names $name]
+        if {$column < 0} {
+            error "net $name is not in the raw file"
+        }
+        lappend columns $column
+    }
+
     # samples
     set expected [expr {$points * $variables}]
     if {$binary} {
@@ -81,7 +103,19 @@ proc oxide::read_raw {path} {
         if {[string length $body] > $bytes} {
             error "$path: [expr {[string length $body] - $bytes}] bytes beyond $points points"
         }
-        binary scan $body q$expected values
+        set vectors [dict create]
+        foreach column $columns {
+            set samples {}
+            for {set offset [expr {8 * $column}]} {$offset < $bytes} {incr offset [expr {8 * $variables}]} {
+                binary scan $body @${offset}q value
+                lappend samples $value
+            }
+            if {[regexp -nocase {nan|inf} $samples]} {
+                set point [lsearch -regexp $samples {(?i)nan|inf}]
+                error "$path: value '[lindex $samples $point]' of [lindex $names $column] at point $point"
+            }
+            dict set vectors [lindex $names $column] $samples
+        }
     } else {
         # each point is its index followed by one value a vector
         set words [regexp -all -inline {\S+} $body]
@@ -100,26 +134,21 @@ proc oxide::read_raw {path} {
             }
             lappend values {*}[lrange $words $first+1 $first+$variables]
         }
-    }
-    set position -1
-    if {[regexp -nocase {nan|inf} $values]} {
-        set position [lsearch -regexp $values {(?i)nan|inf}]
-    } elseif {!$binary} {
         set position [lsearch -not -regexp $values {^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$}]
-    }
-    if {$position >= 0} {
-        error "$path: value '[lindex $values $position]' of\
-            [lindex $names [expr {$position % $variables}]] at point [expr {$position / $variables}]"
+        if {$position >= 0} {
+            error "$path: value '[lindex $values $position]' of\
+                [lindex $names [expr {$position % $variables}]] at point [expr {$position / $variables}]"
+        }
+        set vectors [dict create]
+        foreach column $columns {
+            set samples {}
+            for {set position $column} {$position < $expected} {incr position $variables} {
+                lappend samples [lindex $values $position]
+            }
+            dict set vectors [lindex $names $column] $samples
+        }
     }
 
-    set vectors [dict create]
-    for {set number 0} {$number < $variables} {incr number} {
-        set column {}
-        for {set position $number} {$position < $expected} {incr position $variables} {
-            lappend column [lindex $values $position]
-        }
-        dict set vectors [lindex $names $number] $column
-    }
     set times [dict get $vectors time]
     for {set point 1} {$point < $points} {incr point} {
         if {[lindex $times $point] < [lindex $times $point-1]} {
@@ -454,7 +483,6 @@ proc oxide::figures {folder {cell_files ""}} {
         set netlist [read_netlist $cell_files]
     }
 
-    set raw [read_raw [file join $folder $raw_name]]
     lassign [top_instance $deck delta_guard] top nets
     set every [transistors $netlist delta_guard $top $nets]
 
@@ -496,6 +524,15 @@ proc oxide::figures {folder {cell_files ""}} {
 
     set pair_pairs [pairs $pair $vdd $vss]
     set path_pairs [pairs $path $vdd $vss]
+    set wanted {}
+    foreach pair [concat $pair_pairs $path_pairs [list [list $vdd $vss]]] {
+        foreach net [lrange $pair 0 1] {
+            if {$net ni {0 gnd}} {
+                lappend wanted $net
+            }
+        }
+    }
+    set raw [read_raw [file join $folder $raw_name] [lsort -unique $wanted]]
     set figures {}
     lappend figures [list oxide_peak_v {*}[worst $raw $pair_pairs 0.0]]
     lappend figures [list oxide_late_v {*}[worst $raw $pair_pairs $late_s]]
