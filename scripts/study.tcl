@@ -35,7 +35,7 @@ proc study::copy_project {name} {
         }
     }
     exec git -C $root archive HEAD {*}$items | tar -x -C $copy
-    exec make -s -C $copy osdi >@stdout 2>@stderr
+    exec make -s -C $copy all >@stdout 2>@stderr
     return $copy
 }
 
