@@ -39,6 +39,16 @@ proc study::copy_project {name} {
     return $copy
 }
 
+# "input_core extracted" or "schematic", as the copy's sign-off configuration
+# simulates the core.
+proc study::view {copy} {
+    set text [read_text [file join $copy signoff delta_guard.toml]]
+    if {[regexp -line {^\s*(layout|extracted)\s*=} $text]} {
+        return "input_core extracted"
+    }
+    return "schematic"
+}
+
 proc study::commit {} {
     variable root
     return [exec git -C $root rev-parse --short HEAD]
