@@ -210,8 +210,8 @@ that now covers it.
        forward-biases the kicked SCR, and the kick for both SCRs drives each
        base with 10 mA. The started-on rows run at -40 C and 125 C at each
        process, and every peak anode current must reach 2.5 mA, the top of
-       the holding-current range. The least peak is 3.6 mA (both SCRs, scr_up,
-       pad from 0.3 V, ss at -40 C).
+       the holding-current range. The least peak is 3.5 mA (both SCRs, scr_up,
+       pad from 0.3 V, ss at -40 C, extracted run of commit 729dee1).
      - recovery, rows recovery_on_* at -40 C and 125 C
    * - 17
      - After 1.5 us of HBM PS the anode diode current of scr_down changed sign
@@ -226,7 +226,7 @@ that now covers it.
        10 ns.
      - high
      - The window was swept at tt and ff_cold in PS and PD. Every row holds
-       from 3 ohm to at least 100 ohm, and at 2.5 ohm every transistor of
+       from 3 ohm to at least 100 ohm, and at 2.5 ohm the worst transistor of
        the buffer sees 7.00 to 7.05 V after 10 ns. The pad ring must draw
        the ballast at 3 to 100 ohm.
      - make ballast-window (runs/ballast_window.txt)

@@ -122,3 +122,50 @@ diode of scr_down from VSS to the pad is therefore a pd2nw_11v0 stand-in. For
 the same reason the n-well of the input pair, which sits on the tail node, has
 no well diode to VSS in the schematic, so its junction capacitance (a few tens
 of femtofarads on the tail) is missing from the loop and THD benches.
+
+1.12 Generators in batch Magic
+------------------------------
+
+In Magic run with -dnull, the first generator call printed "Box tool must be
+present" and placed nothing, because no box exists after load. The script
+sets a box before the first call. The MIM generator also clamps each side to
+30 um without a warning, so Cc (49 x 49 um) is drawn as three units of
+30 x 26.68 um with the same area.
+
+1.13 First LVS and DRC of the core
+----------------------------------
+
+LVS first found 12 nets against 11, with the inp gates of the pair apart from
+in_int, because a via from metal2 to metal3 sat 0.5 um past the end of the
+gate bar. It was moved onto the bar. DRC then reported met1 spacing
+(m1.3ab) between a via on the D_up n-well ring and the anode metal1, which is
+over 3 um wide and needs 0.28 um. The via was moved 0.085 um outward.
+
+1.14 Clamp diodes of the extracted core
+---------------------------------------
+
+With the extracted core, pad leakage at 125 C read 27 uA, THD at tt did not
+finish in 12 minutes with IN_INT 0.33 V below the pad, and HBM NS did not
+finish in 3 minutes. Magic extracts the 11 V clamp diodes without rs_int=0,
+so failure 1.1 came back, and D_dn carries its drawn perimeter, so failure 1.2
+came back too. layout/extracted.tcl writes the simulated netlist from Magic's
+extraction with rs_int=0 on both diodes and perim=0 on D_dn, as in the
+schematic. Leakage then reads 1.36 nA at tt and HBM NS finishes in seconds.
+
+1.15 Raw files of the extracted core
+------------------------------------
+
+The extracted core splits every transistor into fingers, and each finger adds
+three device-internal nodes, so an HBM raw file grew to 266 vectors and
+117 MB. The oxide post-processing held every vector as a Tcl list, about
+1 GB a run, and one of twenty runs in parallel was killed (hbm_ps at ff_cold).
+oxide.tcl now reads the header line by line and keeps only the nets that it
+compares, which takes 160 MB and 2 s a run.
+
+1.16 Studies on a changing tree
+-------------------------------
+
+A crossing study read ip/ from the working tree while the wire loads were
+being removed from it, so its last crossing mixed two schematics. Every study
+now runs on a copy of the committed sources and names the commit in its
+record.
