@@ -26,7 +26,10 @@ layout: build/gds/input_core.gds
 
 build/gds/input_core.gds: layout/input_core.tcl
 	@mkdir -p $(dir $@)
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/gds/input_core.log 2>&1 \
+	    || { cat build/gds/input_core.log; exit 1; }
+	@test -s $@ || { cat build/gds/input_core.log; echo "layout: Magic wrote no $@" >&2; exit 1; }
 
 # Magic's extraction, then the netlist that the benches simulate
 build/extracted/input_core.spice: build/gds/input_core.gds ip/input_core.spice ip/follower.spice

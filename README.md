@@ -131,8 +131,8 @@ netlist matches the schematic and holds at least half of Magic's capacitance
 `make hbm-sensitivity` repeats the HBM benches with the SCR emitter shunts cut
 to 135 ohm, which sets the holding current to 3.2 to 7.1 mA by corner (5.0 mA
 at tt). HBM ND then leaves up to 8.4 V on the input gate oxide after 10 ns
-(runs/hbm_sensitivity.txt, schematic), so the design relies on a holding
-current below 2.5 mA.
+(runs/hbm_sensitivity.txt, commit 1e9cd7f with input_core extracted), so the
+design relies on a holding current below 2.5 mA.
 
 Open items are listed in signoff/pending, which CI prints. They are the
 real-number model and its agreement row, the planted fault that moves a model
