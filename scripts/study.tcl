@@ -34,7 +34,9 @@ proc study::copy_project {name} {
             lappend items $item
         }
     }
-    exec git -C $root archive HEAD {*}$items | tar -x -C $copy
+    set commit [exec git -C $root rev-parse --short HEAD]
+    exec git -C $root archive $commit {*}$items | tar -x -C $copy
+    write_text [file join $copy COMMIT] $commit
     exec make -s -C $copy all >@stdout 2>@stderr
     return $copy
 }
@@ -49,9 +51,9 @@ proc study::view {copy} {
     return "schematic"
 }
 
-proc study::commit {} {
-    variable root
-    return [exec git -C $root rev-parse --short HEAD]
+# the commit that the copy was taken from
+proc study::commit {copy} {
+    return [read_text [file join $copy COMMIT]]
 }
 
 # Replaces the value of every line "NAME NODE NODE VALUE" of a cell in the
