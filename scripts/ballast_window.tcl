@@ -12,10 +12,12 @@ set config   signoff/delta_guard.toml
 set late_limit_v 7.0
 
 # ---------------------------------------------------------------- sweep
+# every copy is taken from the commit checked out at the start
+set revision [exec git -C $study::root rev-parse HEAD]
 set lines [list [format "%-7s  %-8s  %9s  %9s  %9s  %9s  %9s" \
     bench corner rfwd_ohm peak_v late_v rails_v all_late_v]]
 foreach ohm $ballasts {
-    set copy [study::copy_project ballast]
+    set copy [study::copy_project ballast $revision]
     study::set_element $copy scr_up rfwd $ohm 1
     foreach bench $benches {
         foreach corner $corners {

@@ -20,21 +20,21 @@ proc study::write_text {path text} {
 }
 
 # ---------------------------------------------------------------- project copy
-# Copies the committed sources of HEAD into build/NAME and returns the folder.
-# Work in progress in the tree never reaches a study, and its record names the
-# commit.
-proc study::copy_project {name} {
+# Copies the committed sources of REVISION into build/NAME and returns the
+# folder. Work in progress in the tree never reaches a study, and its record
+# names the commit.
+proc study::copy_project {name {revision HEAD}} {
     variable root
     set copy [file join $root build $name]
     file delete -force $copy
     file mkdir $copy
+    set commit [exec git -C $root rev-parse --short $revision]
     set items {}
     foreach item {ip va benches signoff layout Makefile} {
-        if {[exec git -C $root ls-tree --name-only HEAD $item] ne ""} {
+        if {[exec git -C $root ls-tree --name-only $commit $item] ne ""} {
             lappend items $item
         }
     }
-    set commit [exec git -C $root rev-parse --short HEAD]
     exec git -C $root archive $commit {*}$items | tar -x -C $copy
     write_text [file join $copy COMMIT] $commit
     exec make -s -C $copy all >@stdout 2>@stderr
