@@ -227,7 +227,7 @@ that now covers it.
      - high
      - The window was swept at tt and ff_cold in PS and PD. Every row holds
        from 3 ohm to at least 100 ohm, and at 2.5 ohm the worst transistor of
-       the buffer sees 7.00 to 7.05 V after 10 ns. The pad ring must draw
+       the buffer sees 7.01 to 7.05 V after 10 ns. The pad ring must draw
        the ballast at 3 to 100 ohm.
      - make ballast-window (runs/ballast_window.txt)
    * - 19

@@ -131,7 +131,7 @@ netlist matches the schematic and holds at least half of Magic's capacitance
 `make hbm-sensitivity` repeats the HBM benches with the SCR emitter shunts cut
 to 135 ohm, which sets the holding current to 3.2 to 7.1 mA by corner (5.0 mA
 at tt). HBM ND then leaves up to 8.4 V on the input gate oxide after 10 ns
-(runs/hbm_sensitivity.txt, commit 1e9cd7f with input_core extracted), so the
+(runs/hbm_sensitivity.txt, commit 49c241b with input_core extracted), so the
 design relies on a holding current below 2.5 mA.
 
 Open items are listed in signoff/pending, which CI prints. They are the
@@ -145,20 +145,20 @@ below, which the SCR subcircuits assume.
 
 | Requirement | Value | Source |
 |---|---|---|
-| Forward-path ballast of scr_up (p-well and deep n-well to the anode ring) | 3 to 100 ohm, drawn 6 ohm | runs/ballast_window.txt (`make ballast-window`, schematic of commit fd85a80) |
+| Forward-path ballast of scr_up (p-well and deep n-well to the anode ring) | 3 to 100 ohm, drawn 6 ohm | runs/ballast_window.txt (`make ballast-window`, commit 83cc8b3, input_core extracted) |
 | SCR width | 30 um, anode to cathode 13.1 um | ip/scr_down.spice, ip/scr_up.spice |
 | Least on-voltage of each SCR, from TLP | at least 3.0 V at 125 C | design review finding 3 |
 | Pad source resistance that cannot hold a fired SCR, 5.5 V, 125 C | 5 kohm or more | rows scr_down_latch_free, scr_up_latch_free |
 
 Below 3 ohm of ballast the 1 nF decoupling is left charged in HBM PS, and at
-2.5 ohm the worst buffer transistor sees 7.00 to 7.05 V after 10 ns. No row is
+2.5 ohm the worst buffer transistor sees 7.01 to 7.05 V after 10 ns. No row is
 missed from 3 to 100 ohm in PS or PD at tt and ff_cold.
 
 ## 4 Range crossings
 
 `make crossings` runs the shortest bench of each block at six crossings of the
-specification's ranges and writes runs/crossings.txt (schematic of commit
-fd85a80). The crossings are ss at -40 C and 5.5 V with res and cap high, ff
+specification's ranges and writes runs/crossings.txt (commit 83cc8b3, with
+input_core extracted). The crossings are ss at -40 C and 5.5 V with res and cap high, ff
 at 125 C and 4.5 V with res and cap low, ss with res and cap low at -40 C and
 125 C, and ff with res and cap high at -40 C and 125 C. No row is missed.
 The cases that come within 10 % of a limit are listed below, apart from the
@@ -168,8 +168,8 @@ SCR trigger and least on-voltage, whose windows (10.5 to 11.5 V and 3.0 to
 | Crossing | Figure | Value | Limit |
 |---|---|---|---|
 | ss, res and cap low, -40 C, 4.5 V | scr_up trigger on a 1.2 V/ns ramp | 6.94 V | at most 7 V |
-| ss, res and cap low, 125 C, 4.5 V | THD (stretch row) | -87.2 dB | at most -80 dB |
-| ss, res and cap low, -40 C, 4.5 V | HBM ND gate oxide after 10 ns | 6.20 V | at most 7 V (11 % margin) |
+| ss, res and cap low, 125 C, 4.5 V | THD (stretch row) | -87.0 dB | at most -80 dB |
+| ss, res and cap low, -40 C, 4.5 V | HBM ND gate oxide after 10 ns | 6.17 V | at most 7 V (12 % margin) |
 
 ## 5 Build and sign-off
 
