@@ -288,9 +288,8 @@ proc oxide::mos_type {model} {
 }
 
 # Every kit transistor below CELL, instanced as PATH on the nets NETS.
-# Each is a dict: device, type, drain, gate, source, bulk (full net names),
-# local_gate (the gate net inside its own cell) and chain (cells from the
-# top down, CELL first).
+# Each is a dict: device, type, drain, gate, source, bulk (full net names)
+# and chain (cells from the top down, CELL first).
 proc oxide::transistors {cells cell path nets {chain {}}} {
     if {![dict exists $cells $cell]} {
         error "no subcircuit $cell"
@@ -326,7 +325,7 @@ proc oxide::transistors {cells cell path nets {chain {}}} {
             lassign $full drain gate source bulk
             lappend found [dict create device $path.$name type $type \
                 drain $drain gate $gate source $source bulk $bulk \
-                local_gate [lindex $nodes 1] chain $chain]
+                chain $chain]
         } elseif {[dict exists $cells $model]} {
             lappend found {*}[transistors $cells $model $path.$name $full $chain]
         }
