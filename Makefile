@@ -45,21 +45,21 @@ layout-png: build/gds/input_core.gds layout/plot.py
 unit: osdi
 	$(TCLSH) tests/run.tcl
 
-signoff: osdi layout build/extracted/input_core_sim.spice
+signoff: all
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
 test: unit signoff
 
-# recorded studies, kept out of CI for their run time
-hbm-sensitivity: osdi
+# recorded studies, kept out of CI for their run time; each builds its own copy
+hbm-sensitivity:
 	$(TCLSH) scripts/hbm_sensitivity.tcl
 
-ballast-window: osdi
+ballast-window:
 	$(TCLSH) scripts/ballast_window.tcl
 
-crossings: osdi
+crossings:
 	$(TCLSH) scripts/crossings.tcl
 
 clean:

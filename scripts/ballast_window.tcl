@@ -23,10 +23,8 @@ foreach ohm $ballasts {
         foreach corner $corners {
             set figures [dict get [study::simulate $copy $config $bench $corner] figures]
             set late [expr {max([dict get $figures oxide_late_v], [dict get $figures oxide_all_late_v])}]
-            lappend lines [format "%-7s  %-8s  %9s  %9.3f  %9.3f  %9.3f  %9.3f%s" $bench $corner $ohm \
-                [dict get $figures oxide_peak_v] [dict get $figures oxide_late_v] \
-                [dict get $figures rails_late_v] [dict get $figures oxide_all_late_v] \
-                [expr {$late > $late_limit_v ? "  over 7 V" : ""}]]
+            lappend lines [format "%-7s  %-8s  %9s  %s%s" $bench $corner $ohm \
+                [study::oxide_columns $figures] [expr {$late > $late_limit_v ? "  over 7 V" : ""}]]
         }
     }
 }

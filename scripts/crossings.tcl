@@ -8,6 +8,7 @@ set record  [file join $study::root runs crossings.txt]
 set config  signoff/crossings.toml
 set benches {ramp loop thd pad_cap leakage scr_down_iv scr_up_iv hbm_ps hbm_nd recovery}
 set near_fraction 0.10
+set near_text "within [expr {round(100 * $near_fraction)}] %"
 
 # ---------------------------------------------------------------- crossings
 # name, process, supply, temperature, passives
@@ -53,7 +54,7 @@ foreach crossing $crossings {
             if {$status eq "missed" || $margin < 0} {
                 set flag "MISSED"
             } elseif {$margin < $near_fraction} {
-                set flag "within 10 %"
+                set flag $near_text
             }
             lassign $bounds low high
             set limit [string trim "[expr {$low ne {} ? ">= $low" : ""}] [expr {$high ne {} ? "<= $high" : ""}]"]
@@ -77,7 +78,7 @@ set header [list \
     "Shortest bench of each block of commit [study::commit $copy] ([study::view $copy]) at the crossings of the specification's ranges." \
     "Columns: bench, row, figure, unit, limit, margin to the nearest limit as a share of it." \
     ""]
-set summary [list "Rows missed or within 10 % of a limit:"]
+set summary [list "Rows missed or $near_text of a limit:"]
 if {$flagged eq {}} {
     lappend summary "  none"
 }

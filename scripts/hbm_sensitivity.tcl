@@ -34,9 +34,7 @@ lappend lines [format "%-8s  %-7s  %9s  %9s  %9s  %9s" \
 foreach corner $corners {
     foreach bench $benches {
         set figures [dict get [study::simulate $copy $config $bench $corner] figures]
-        lappend lines [format "%-8s  %-7s  %9.3f  %9.3f  %9.3f  %9.3f" $corner $bench \
-            [dict get $figures oxide_peak_v] [dict get $figures oxide_late_v] \
-            [dict get $figures rails_late_v] [dict get $figures oxide_all_late_v]]
+        lappend lines [format "%-8s  %-7s  %s" $corner $bench [study::oxide_columns $figures]]
     }
 }
 

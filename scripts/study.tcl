@@ -135,6 +135,15 @@ proc study::margin {value bounds} {
     return [tcl::mathfunc::min {*}$margins]
 }
 
+# The four figures of an HBM bench, peak, late, rails and all late, in columns.
+proc study::oxide_columns {figures} {
+    set columns {}
+    foreach name {oxide_peak_v oxide_late_v rails_late_v oxide_all_late_v} {
+        lappend columns [format %9.3f [dict get $figures $name]]
+    }
+    return [join $columns "  "]
+}
+
 # ---------------------------------------------------------------- simulation
 # Runs one bench at one corner of a configuration, from folder, and returns
 # what parse_sim makes of it. A missed row still returns its figures.

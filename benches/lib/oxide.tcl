@@ -171,6 +171,20 @@ proc oxide::voltage {raw net} {
 
 # ---------------------------------------------------------------- netlist
 
+# Text of a SPICE file; a deck's first line is its title and is dropped.
+proc oxide::read_spice {path {titled 0}} {
+    if {![file isfile $path]} {
+        error "no SPICE file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {$titled} {
+        set text [join [lrange [split $text \n] 1 end] \n]
+    }
+    return $text
+}
+
 # Logical lines of a SPICE text, lower case, comments and continuations
 # resolved.  Lines inside .control blocks are dropped.
 proc oxide::spice_lines {text} {
@@ -226,15 +240,7 @@ proc oxide::instance {line} {
 proc oxide::read_netlist {files {decks {}}} {
     set cells [dict create]
     foreach file [concat $files $decks] {
-        if {![file isfile $file]} {
-            error "no netlist $file"
-        }
-        set channel [open $file r]
-        set text [read $channel]
-        close $channel
-        if {$file in $decks} {
-            set text [join [lrange [split $text \n] 1 end] \n]
-        }
+        set text [read_spice $file [expr {$file in $decks}]]
 
         set current ""
         foreach line [spice_lines $text] {
@@ -287,6 +293,30 @@ proc oxide::mos_type {model} {
     return ""
 }
 
+# Port-to-net map of CELL instanced on NETS.
+proc oxide::port_map {cells cell nets} {
+    set ports [dict get $cells $cell ports]
+    if {[llength $ports] != [llength $nets]} {
+        error "$cell has [llength $ports] ports, given [llength $nets] nets"
+    }
+    set map [dict create]
+    foreach port $ports net $nets {
+        dict set map $port $net
+    }
+    return $map
+}
+
+# Full name of NODE inside the instance PATH whose ports MAP names.
+proc oxide::net_name {map path node} {
+    if {[dict exists $map $node]} {
+        return [dict get $map $node]
+    }
+    if {$node in {0 gnd}} {
+        return 0
+    }
+    return $path.$node
+}
+
 # Every kit transistor below CELL, instanced as PATH on the nets NETS.
 # Each is a dict: device, type, drain, gate, source, bulk (full net names)
 # and chain (cells from the top down, CELL first).
@@ -294,29 +324,15 @@ proc oxide::transistors {cells cell path nets {chain {}}} {
     if {![dict exists $cells $cell]} {
         error "no subcircuit $cell"
     }
-    set ports [dict get $cells $cell ports]
-    if {[llength $ports] != [llength $nets]} {
-        error "$path: $cell has [llength $ports] ports, given [llength $nets] nets"
-    }
-    set map [dict create]
-    foreach port $ports net $nets {
-        dict set map $port $net
+    if {[catch {port_map $cells $cell $nets} map]} {
+        error "$path: $map"
     }
     lappend chain $cell
 
     set found {}
     foreach instance [dict get $cells $cell instances] {
         lassign $instance name nodes model
-        set full {}
-        foreach node $nodes {
-            if {[dict exists $map $node]} {
-                lappend full [dict get $map $node]
-            } elseif {$node in {0 gnd}} {
-                lappend full 0
-            } else {
-                lappend full $path.$node
-            }
-        }
+        set full [lmap node $nodes {net_name $map $path $node}]
         set type [mos_type $model]
         if {$type ne ""} {
             if {[llength $nodes] != 4} {
@@ -335,17 +351,9 @@ proc oxide::transistors {cells cell path nets {chain {}}} {
 
 # The one instance of CELL at the top level of a deck: {name nets}.
 proc oxide::top_instance {deck cell} {
-    if {![file isfile $deck]} {
-        error "no deck $deck"
-    }
-    set channel [open $deck r]
-    set text [read $channel]
-    close $channel
-
-    # the first line is the title
     set found {}
     set depth 0
-    foreach line [spice_lines [join [lrange [split $text \n] 1 end] \n]] {
+    foreach line [spice_lines [read_spice $deck 1]] {
         switch -glob -- $line {
             .subckt* { incr depth }
             .ends*   { incr depth -1 }
@@ -438,10 +446,7 @@ proc oxide::worst {raw pairs from} {
 # Full names of the follower's two inputs, in_int and fb of the one
 # input_core below delta_guard, which hold in a flat extracted core too.
 proc oxide::core_inputs {netlist top nets} {
-    set map [dict create]
-    foreach port [dict get $netlist delta_guard ports] net $nets {
-        dict set map $port $net
-    }
+    set map [port_map $netlist delta_guard $nets]
     set found {}
     foreach instance [dict get $netlist delta_guard instances] {
         lassign $instance name nodes model
@@ -460,13 +465,7 @@ proc oxide::core_inputs {netlist top nets} {
     if {$index < 0} {
         error "input_core has no port fb"
     }
-    set fb [lindex $nodes $index]
-    if {[dict exists $map $fb]} {
-        set fb [dict get $map $fb]
-    } else {
-        set fb $top.$fb
-    }
-    return [list $top.$name.in_int $fb]
+    return [list $top.$name.in_int [net_name $map $top [lindex $nodes $index]]]
 }
 
 # Figures of one HBM run in FOLDER, as {name value time label} records. The
