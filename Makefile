@@ -7,12 +7,15 @@ TCLSH   ?= tclsh
 SIGNOFF ?= signoff
 MAGIC   ?= magic
 KLAYOUT ?= klayout
+IVERILOG ?= iverilog
+VVP     ?= vvp
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all osdi layout layout-png test unit signoff hbm-sensitivity ballast-window crossings clean
+.PHONY: all osdi layout layout-png test unit model-check signoff hbm-sensitivity ballast-window crossings \
+        model-speed clean
 
 all: osdi layout build/extracted/input_core_sim.spice
 
@@ -45,12 +48,19 @@ layout-png: build/gds/input_core.gds layout/plot.py
 unit: osdi
 	$(TCLSH) tests/run.tcl
 
+# self-checking testbench of the real-number model
+model-check: model/delta_guard.sv tests/model_tb.sv
+	@mkdir -p build/model
+	$(IVERILOG) -g2012 -o build/model/model_tb.vvp model/delta_guard.sv tests/model_tb.sv
+	cd build/model && $(VVP) -n model_tb.vvp > model_tb.log 2>&1; status=$$?; \
+	    cat model_tb.log; test $$status -eq 0 && grep -q '^model_tb: PASS' model_tb.log
+
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-test: unit signoff
+test: unit model-check signoff
 
 # recorded studies, kept out of CI for their run time; each builds its own copy
 hbm-sensitivity:
@@ -61,6 +71,9 @@ ballast-window:
 
 crossings:
 	$(TCLSH) scripts/crossings.tcl
+
+model-speed:
+	$(TCLSH) scripts/model_speed.tcl
 
 clean:
 	rm -rf build

@@ -23,6 +23,9 @@ xload    out    0      sky130_fd_pr__cap_mim_m3_1  w=70.56 l=70.56
 .control
 save v(src) v(out)
 tran 100n 1.1m 0 1u
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.txt v(src) v(out)
 let error = abs(v(out) - v(src))
 
 * The first 20 us are skipped because the output settles from the operating point there.

@@ -30,7 +30,7 @@ proc study::copy_project {name {revision HEAD}} {
     file mkdir $copy
     set commit [exec git -C $root rev-parse --short $revision]
     set items {}
-    foreach item {ip va benches signoff layout Makefile} {
+    foreach item {ip va model benches signoff layout Makefile} {
         if {[exec git -C $root ls-tree --name-only $commit $item] ne ""} {
             lappend items $item
         }

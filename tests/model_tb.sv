@@ -1,0 +1,232 @@
+// ----------------------------------------------------------------------------
+// model_tb.sv    self-checking testbench of the real-number model
+// ----------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module model_tb;
+
+    localparam real kelvin    = 273.15;
+    localparam real boltzmann = 8.617333e-5;
+    localparam real pi        = 3.14159265358979;
+
+    integer failures = 0;
+    integer checks   = 0;
+
+    task automatic check(input string name, input real value, input real expected,
+                         input real tolerance);
+        checks++;
+        if (value != value || value - expected > tolerance || expected - value > tolerance) begin
+            failures++;
+            $display("FAIL  %s: %g, expected %g within %g", name, value, expected, tolerance);
+        end else
+            $display("pass  %s: %g", name, value);
+    endtask
+
+    task automatic check_state(input string name, input logic value, input logic expected);
+        checks++;
+        if ($isunknown(value) || value !== expected) begin
+            failures++;
+            $display("FAIL  %s: %b, expected %b", name, value, expected);
+        end else
+            $display("pass  %s: %b", name, value);
+    endtask
+
+    // ------------------------------------------------------------ transfer
+    // offset 2 mV at 1.5 V, gain 0.998, no leakage, diodes far off
+    localparam real source_ohm = 10e3;
+    localparam real c_pad      = 0.2e-12;
+    localparam real c_int      = 0.3e-12;
+    localparam real r_series   = 40e3;
+    localparam real unity_hz   = 10e6;
+    localparam real margin_deg = 60.0;
+
+    real t_pad, t_pad_v, t_pad_i, t_out;
+    logic t_down, t_up;
+    delta_guard #(
+        .time_step(10e-9), .offset_v(2e-3), .gain(0.998),
+        .r_series_ohm(r_series), .c_pad_f(c_pad), .c_int_f(c_int),
+        .loop_unity_hz(unity_hz), .loop_margin_deg(margin_deg),
+        .vss_diode_is_a(1e-20), .vdd_diode_is_a(1e-20),
+        .clamp_up_is_a(1e-20), .clamp_down_is_a(1e-20)
+    ) transfer (
+        .pad(t_pad), .pad_rs(source_ohm), .pad_v(t_pad_v), .pad_i(t_pad_i), .out(t_out),
+        .vdd(5.0), .vss(0.0), .ibias(10e-6), .scr_down_on(t_down), .scr_up_on(t_up)
+    );
+
+    // ------------------------------------------------------------ leakage
+    // at 125 C and 85 C, read with a 1 ohm source
+    real l_pad, l_hot_v, l_hot_i, l_hot_out, l_warm_v, l_warm_i, l_warm_out;
+    logic l_hot_down, l_hot_up, l_warm_down, l_warm_up;
+    localparam real floor_a  = 1e-11;
+    localparam real hot_a    = -1e-9;
+    localparam real hot_s    = 2e-10;
+    localparam real ea       = 0.6;
+
+    delta_guard #(
+        .temp_c(125.0), .leak_floor_a(floor_a), .leak_hot_a(hot_a), .leak_hot_s(hot_s),
+        .leak_activation_ev(ea),
+        .vss_diode_is_a(1e-20), .vdd_diode_is_a(1e-20),
+        .clamp_up_is_a(1e-20), .clamp_down_is_a(1e-20)
+    ) leak_hot (
+        .pad(l_pad), .pad_rs(1.0), .pad_v(l_hot_v), .pad_i(l_hot_i), .out(l_hot_out),
+        .vdd(5.0), .vss(0.0), .ibias(10e-6), .scr_down_on(l_hot_down), .scr_up_on(l_hot_up)
+    );
+
+    delta_guard #(
+        .temp_c(85.0), .leak_floor_a(floor_a), .leak_hot_a(hot_a), .leak_hot_s(hot_s),
+        .leak_activation_ev(ea),
+        .vss_diode_is_a(1e-20), .vdd_diode_is_a(1e-20),
+        .clamp_up_is_a(1e-20), .clamp_down_is_a(1e-20)
+    ) leak_warm (
+        .pad(l_pad), .pad_rs(1.0), .pad_v(l_warm_v), .pad_i(l_warm_i), .out(l_warm_out),
+        .vdd(5.0), .vss(0.0), .ibias(10e-6), .scr_down_on(l_warm_down), .scr_up_on(l_warm_up)
+    );
+
+    // ------------------------------------------------------------ clamp
+    // SCR diodes of 1e-15 A, n = 1, no series resistance; the secondary
+    // clamp is kept out of the way
+    real c_pad_src, c_pad_v, c_pad_i, c_out;
+    logic c_down, c_up;
+    delta_guard #(
+        .vss_diode_is_a(1e-15), .vss_diode_n(1.0), .vss_diode_rs_ohm(0.0),
+        .vdd_diode_is_a(1e-15), .vdd_diode_n(1.0), .vdd_diode_rs_ohm(0.0),
+        .clamp_up_is_a(1e-25), .clamp_down_is_a(1e-25)
+    ) clamp (
+        .pad(c_pad_src), .pad_rs(1e3), .pad_v(c_pad_v), .pad_i(c_pad_i), .out(c_out),
+        .vdd(5.0), .vss(0.0), .ibias(10e-6), .scr_down_on(c_down), .scr_up_on(c_up)
+    );
+
+    // ------------------------------------------------------------ SCRs
+    // Rails set wide so that no diode clamps the pad before a trigger, and the
+    // other SCR's trigger beyond them.
+    localparam real trigger_v = 10.9;
+    localparam real holding_v = 3.2;
+    localparam real holding_a = 1e-3;
+    localparam real on_ohm    = 1.2;
+    localparam real pulse_ohm = 1e3;
+
+    real d_pad, d_pad_v, d_pad_i, d_out;
+    logic d_down, d_up;
+    delta_guard #(
+        .time_step(1e-9),
+        .scr_down_trigger_v(trigger_v), .scr_down_holding_v(holding_v),
+        .scr_down_holding_a(holding_a), .scr_down_on_ohm(on_ohm),
+        .scr_up_trigger_v(100.0)
+    ) down (
+        .pad(d_pad), .pad_rs(pulse_ohm), .pad_v(d_pad_v), .pad_i(d_pad_i), .out(d_out),
+        .vdd(15.0), .vss(0.0), .ibias(10e-6), .scr_down_on(d_down), .scr_up_on(d_up)
+    );
+
+    real u_pad, u_pad_v, u_pad_i, u_out;
+    logic u_down, u_up;
+    delta_guard #(
+        .time_step(1e-9),
+        .scr_up_trigger_v(trigger_v), .scr_up_holding_v(holding_v),
+        .scr_up_holding_a(holding_a), .scr_up_on_ohm(on_ohm),
+        .scr_down_trigger_v(100.0)
+    ) up (
+        .pad(u_pad), .pad_rs(pulse_ohm), .pad_v(u_pad_v), .pad_i(u_pad_i), .out(u_out),
+        .vdd(5.0), .vss(-15.0), .ibias(10e-6), .scr_down_on(u_down), .scr_up_on(u_up)
+    );
+
+    // ------------------------------------------------------------ expected values
+    function automatic real on_state_v(input real source);
+        real current;
+        current = (source - holding_v + holding_a * on_ohm) / (pulse_ohm + on_ohm);
+        return holding_v + (current - holding_a) * on_ohm;
+    endfunction
+
+    real lag, slope, expected, scale, onset, thermal;
+
+    initial begin
+        t_pad = 0.5;
+        l_pad = 2.0;
+        c_pad_src = 2.5;
+        d_pad = 1.5;
+        u_pad = 1.5;
+
+        // settled transfer, both sides of the offset point
+        #20000;
+        check("transfer at 0.5 V", t_out, 0.5 + 2e-3 - 2e-3 * (0.5 - 1.5), 5e-6);
+        t_pad = 2.5;
+        #20000;
+        check("transfer at 2.5 V", t_out, 2.5 + 2e-3 - 2e-3 * (2.5 - 1.5), 5e-6);
+
+        // ramp at 10 mV/us: the lag is the slope times the source and series
+        // time constants and 1 / w0 of the closed loop
+        slope = 1e4;
+        repeat (2000) begin
+            #10;
+            t_pad = t_pad - slope * 10e-9;
+        end
+        #1;
+        lag = slope * (source_ohm * (c_pad + c_int) + r_series * c_int
+            + $sin(margin_deg * pi / 180.0) / (2.0 * pi * unity_hz));
+        expected = t_pad + 2e-3 - 2e-3 * (t_pad - 1.5) + 0.998 * lag;
+        check("ramp lag", t_out, expected, 0.02 * lag);
+
+        // leakage, floor plus the hot part scaled by the activation energy
+        check("leakage at 125 C", l_hot_i, floor_a + hot_a + hot_s * 2.0, 1e-13);
+        scale = $exp(-ea / boltzmann * (1.0 / (85.0 + kelvin) - 1.0 / (125.0 + kelvin)));
+        check("leakage at 85 C", l_warm_i, floor_a + scale * (hot_a + hot_s * 2.0), 1e-13);
+
+        // clamp onset: 1 mA through 1 kohm beyond each rail
+        thermal = boltzmann * (27.0 + kelvin);
+        onset = thermal * $ln(1e-3 / 1e-15);
+        c_pad_src = 5.0 + onset + 1.0;
+        #1000;
+        check("clamp above VDD", c_pad_v - 5.0, onset, 2e-3);
+        check("clamp current above VDD", c_pad_i, 1e-3, 3e-6);
+        c_pad_src = 5.0 + 0.3;
+        #1000;
+        check("no clamp 0.3 V above VDD", c_pad_i, 0.0, 1e-9);
+        c_pad_src = -onset - 1.0;
+        #1000;
+        check("clamp below VSS", c_pad_v, -onset, 2e-3);
+        check("clamp current below VSS", c_pad_i, -1e-3, 3e-6);
+        c_pad_src = -0.3;
+        #1000;
+        check("no clamp 0.3 V below VSS", c_pad_i, 0.0, 1e-9);
+
+        // scr_down: held off just below its trigger, fired at it, held above
+        // the holding current and released below it
+        d_pad = trigger_v - 0.3;
+        #1000;
+        check_state("scr_down below trigger", d_down, 1'b0);
+        d_pad = 12.0;
+        #1000;
+        check_state("scr_down fired", d_down, 1'b1);
+        check("scr_down on-state", d_pad_v, on_state_v(12.0), 1e-4);
+        d_pad = 5.0;
+        #1000;
+        check_state("scr_down held at 1.8 mA", d_down, 1'b1);
+        d_pad = 4.0;
+        #1000;
+        check_state("scr_down released at 0.8 mA", d_down, 1'b0);
+        check("scr_down off", d_pad_v, 4.0, 1e-3);
+
+        // scr_up, from VDD to the pad
+        u_pad = 5.0 - trigger_v + 0.3;
+        #1000;
+        check_state("scr_up below trigger", u_up, 1'b0);
+        u_pad = 5.0 - 12.0;
+        #1000;
+        check_state("scr_up fired", u_up, 1'b1);
+        check("scr_up on-state", 5.0 - u_pad_v, on_state_v(12.0), 1e-4);
+        u_pad = 0.0;
+        #1000;
+        check_state("scr_up held at 1.8 mA", u_up, 1'b1);
+        u_pad = 1.0;
+        #1000;
+        check_state("scr_up released at 0.8 mA", u_up, 1'b0);
+        check("scr_up off", u_pad_v, 1.0, 1e-3);
+
+        if (failures == 0 && checks > 0)
+            $display("model_tb: PASS, %0d checks", checks);
+        else
+            $fatal(1, "model_tb: FAIL, %0d of %0d checks", failures, checks);
+        $finish;
+    end
+
+endmodule
