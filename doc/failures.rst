@@ -169,3 +169,38 @@ A crossing study read ip/ from the working tree while the wire loads were
 being removed from it, so its last crossing mixed two schematics. Every study
 now runs on a copy of the committed sources and names the commit in its
 record.
+
+1.17 Vectors lost between operating points
+------------------------------------------
+
+The clamp bench of the model wrote an empty voltage above VDD. Each ngspice
+op starts a new plot, and a vector made with let in one plot is not found
+after the next op. Every figure is now written before the next operating
+point.
+
+1.18 Model slower than the transistors
+--------------------------------------
+
+The first cut of the model stepped every 10 ns and ran Newton on the pad and
+IN_INT at every step, which took 5.0 s on the ramp against 0.66 s for ngspice.
+Inside the rails every clamp diode is reverse biased and the network is
+linear, so the model now solves it directly there and runs Newton only beyond
+the rails or with an SCR on. Backward Euler tracks a steady ramp with its
+exact lag at any step, so the ramp bench runs the model at 100 ns.
+
+1.19 Series resistance from one AC point
+----------------------------------------
+
+Three lumped unknowns (C_pad, C_int and R_ser) fitted at 1 MHz put R_ser at
+59 kohm against 42 kohm drawn, because the resistor's own distributed
+capacitance and the pair's bootstrapped gate do not fit one RC section. R_ser
+now comes from the DC drop in the clamp bench, and only the two capacitances
+from the AC point. Their time constant is the same either way.
+
+1.20 Model start with the rails beyond a trigger
+------------------------------------------------
+
+A model test with the rails 15 V apart fired scr_up at time zero, where the
+pad still sat at 0 V, and the on-state then fired scr_down. The model now
+takes a DC solution with both SCRs off as its first step, as an operating
+point, and the test keeps the other SCR's trigger beyond its rails.
