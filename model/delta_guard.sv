@@ -5,6 +5,9 @@
 `timescale 1ns/1ps
 
 module delta_guard #(
+    // Defaults are the tt figures of the model bench, commit 9434d7b, with
+    // input_core extracted; the model bench overrides every one at its corner.
+
     // conditions
     parameter real temp_c              = 27.0,      // C
     parameter real extract_temp_c      = 27.0,      // C, of the clamp diode parameters
@@ -14,48 +17,48 @@ module delta_guard #(
 
     // follower transfer
     parameter real offset_at_v         = 1.5,       // V, input where offset_v is taken
-    parameter real offset_v            = 0.0,       // V, out - in at offset_at_v
-    parameter real gain                = 1.0,       // V/V
-    parameter real out_low_v           = 0.03,      // V above vss
-    parameter real common_mode_drop_v  = 0.5,       // V below vdd, top of the input range
-    parameter real loop_unity_hz       = 9e6,       // Hz, 10 pF load
-    parameter real loop_margin_deg     = 80.0,      // deg
+    parameter real offset_v            = 12.5e-6,   // V, out - in at offset_at_v
+    parameter real gain                = 0.999987,  // V/V
+    parameter real out_low_v           = 0.030,     // V above vss
+    parameter real common_mode_drop_v  = 0.47,      // V below vdd, top of the input range
+    parameter real loop_unity_hz       = 9.15e6,    // Hz, 10 pF load
+    parameter real loop_margin_deg     = 81.5,      // deg
 
     // input network
-    parameter real r_series_ohm        = 40e3,
-    parameter real c_pad_f             = 0.25e-12,
-    parameter real c_int_f             = 0.33e-12,
+    parameter real r_series_ohm        = 41.8e3,
+    parameter real c_pad_f             = 0.224e-12,
+    parameter real c_int_f             = 0.341e-12,
 
     // pad leakage, a floor plus a thermally activated part taken at 125 C
-    parameter real leak_floor_a        = 0.0,       // A at 0 V
-    parameter real leak_floor_s        = 0.0,       // A/V
-    parameter real leak_hot_a          = 0.0,       // A at 0 V, 125 C
-    parameter real leak_hot_s          = 0.0,       // A/V, 125 C
-    parameter real leak_activation_ev  = 0.6,       // eV
+    parameter real leak_floor_a        = 26.9e-12,  // A at 0 V
+    parameter real leak_floor_s        = 39.9e-12,  // A/V
+    parameter real leak_hot_a          = -676e-12,  // A at 0 V, 125 C
+    parameter real leak_hot_s          = 63.2e-12,  // A/V, 125 C
+    parameter real leak_activation_ev  = 0.596,     // eV
 
     // diodes: saturation current, emission coefficient, series resistance
-    parameter real vss_diode_is_a      = 1e-17,     // scr_down, VSS to pad
-    parameter real vss_diode_n         = 1.0,
-    parameter real vss_diode_rs_ohm    = 0.5,
-    parameter real vdd_diode_is_a      = 1e-17,     // scr_up, pad to VDD
-    parameter real vdd_diode_n         = 1.0,
-    parameter real vdd_diode_rs_ohm    = 6.5,
-    parameter real clamp_up_is_a       = 1e-17,     // D_up, IN_INT to VDD
-    parameter real clamp_up_n          = 1.0,
+    parameter real vss_diode_is_a      = 1.64e-12,  // scr_down, VSS to pad
+    parameter real vss_diode_n         = 1.356,
+    parameter real vss_diode_rs_ohm    = 2.57,
+    parameter real vdd_diode_is_a      = 4.01e-12,  // scr_up, pad to VDD
+    parameter real vdd_diode_n         = 1.397,
+    parameter real vdd_diode_rs_ohm    = 8.54,
+    parameter real clamp_up_is_a       = 7.82e-16,  // D_up, IN_INT to VDD
+    parameter real clamp_up_n          = 1.363,
     parameter real clamp_up_rs_ohm     = 0.0,
-    parameter real clamp_down_is_a     = 1e-17,     // D_dn, VSS to IN_INT
-    parameter real clamp_down_n        = 1.0,
+    parameter real clamp_down_is_a     = 5.37e-15,  // D_dn, VSS to IN_INT
+    parameter real clamp_down_n        = 1.077,
     parameter real clamp_down_rs_ohm   = 0.0,
 
     // SCRs, pad to VSS and VDD to pad
-    parameter real scr_down_trigger_v  = 10.9,
-    parameter real scr_down_holding_v  = 3.2,
-    parameter real scr_down_holding_a  = 1e-3,
-    parameter real scr_down_on_ohm     = 1.3,
-    parameter real scr_up_trigger_v    = 10.9,
-    parameter real scr_up_holding_v    = 3.2,
-    parameter real scr_up_holding_a    = 1e-3,
-    parameter real scr_up_on_ohm       = 1.3
+    parameter real scr_down_trigger_v  = 10.90,
+    parameter real scr_down_holding_v  = 3.204,
+    parameter real scr_down_holding_a  = 1.26e-3,
+    parameter real scr_down_on_ohm     = 1.171,
+    parameter real scr_up_trigger_v    = 10.90,
+    parameter real scr_up_holding_v    = 3.204,
+    parameter real scr_up_holding_a    = 1.26e-3,
+    parameter real scr_up_on_ohm       = 1.171
 ) (
     input  real pad,        // open-circuit voltage of the pad source
     input  real pad_rs,     // its resistance, ohm

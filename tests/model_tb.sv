@@ -33,7 +33,9 @@ module model_tb;
     endtask
 
     // ------------------------------------------------------------ transfer
-    // offset 2 mV at 1.5 V, gain 0.998, no leakage, diodes far off
+    // offset 2 mV at 1.5 V, gain 0.998, no leakage, diodes far off. Every
+    // instance sets what its checks rest on, since the defaults are the
+    // figures of a corner.
     localparam real source_ohm = 10e3;
     localparam real c_pad      = 0.2e-12;
     localparam real c_int      = 0.3e-12;
@@ -45,6 +47,7 @@ module model_tb;
     logic t_down, t_up;
     delta_guard #(
         .time_step(10e-9), .offset_v(2e-3), .gain(0.998),
+        .leak_floor_a(0.0), .leak_floor_s(0.0), .leak_hot_a(0.0), .leak_hot_s(0.0),
         .r_series_ohm(r_series), .c_pad_f(c_pad), .c_int_f(c_int),
         .loop_unity_hz(unity_hz), .loop_margin_deg(margin_deg),
         .vss_diode_is_a(1e-20), .vdd_diode_is_a(1e-20),
@@ -64,7 +67,8 @@ module model_tb;
     localparam real ea       = 0.6;
 
     delta_guard #(
-        .temp_c(125.0), .leak_floor_a(floor_a), .leak_hot_a(hot_a), .leak_hot_s(hot_s),
+        .temp_c(125.0), .leak_floor_a(floor_a), .leak_floor_s(0.0),
+        .leak_hot_a(hot_a), .leak_hot_s(hot_s),
         .leak_activation_ev(ea),
         .vss_diode_is_a(1e-20), .vdd_diode_is_a(1e-20),
         .clamp_up_is_a(1e-20), .clamp_down_is_a(1e-20)
@@ -74,7 +78,8 @@ module model_tb;
     );
 
     delta_guard #(
-        .temp_c(85.0), .leak_floor_a(floor_a), .leak_hot_a(hot_a), .leak_hot_s(hot_s),
+        .temp_c(85.0), .leak_floor_a(floor_a), .leak_floor_s(0.0),
+        .leak_hot_a(hot_a), .leak_hot_s(hot_s),
         .leak_activation_ev(ea),
         .vss_diode_is_a(1e-20), .vdd_diode_is_a(1e-20),
         .clamp_up_is_a(1e-20), .clamp_down_is_a(1e-20)
@@ -89,6 +94,7 @@ module model_tb;
     real c_pad_src, c_pad_v, c_pad_i, c_out;
     logic c_down, c_up;
     delta_guard #(
+        .leak_floor_a(0.0), .leak_floor_s(0.0), .leak_hot_a(0.0), .leak_hot_s(0.0),
         .vss_diode_is_a(1e-15), .vss_diode_n(1.0), .vss_diode_rs_ohm(0.0),
         .vdd_diode_is_a(1e-15), .vdd_diode_n(1.0), .vdd_diode_rs_ohm(0.0),
         .clamp_up_is_a(1e-25), .clamp_down_is_a(1e-25)

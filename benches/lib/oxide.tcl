@@ -468,12 +468,12 @@ proc oxide::core_inputs {netlist top nets} {
     return [list $top.$name.in_int [net_name $map $top [lindex $nodes $index]]]
 }
 
-# Figures of one HBM run in FOLDER, as {name value time label} records. The
-# cells are read from the netlist that the run simulated, its cells.spice and
-# the deck, unless CELL_FILES are given.
-proc oxide::figures {folder {cell_files ""}} {
-    variable late_s
-    variable raw_name
+# Gate pairs of one HBM run in FOLDER, as a dict: pair and path (lists of
+# {a b label} for the input pair and for every transistor of the signal path),
+# vdd and vss (the rail nets) and inputs (in_int and fb). The cells are read
+# from the netlist that the run simulated, its cells.spice and the deck,
+# unless CELL_FILES are given.
+proc oxide::stress_pairs {folder {cell_files ""}} {
     set deck [file join $folder run.sp]
     if {$cell_files eq ""} {
         set netlist [read_netlist [list [file join $folder cells.spice]] [list $deck]]
@@ -520,8 +520,20 @@ proc oxide::figures {folder {cell_files ""}} {
         error "no transistors of input_core and bias_mirror found below delta_guard"
     }
 
-    set pair_pairs [pairs $pair $vdd $vss]
-    set path_pairs [pairs $path $vdd $vss]
+    return [dict create pair [pairs $pair $vdd $vss] path [pairs $path $vdd $vss] \
+        vdd $vdd vss $vss inputs $inputs]
+}
+
+# Figures of one HBM run in FOLDER, as {name value time label} records.
+proc oxide::figures {folder {cell_files ""}} {
+    variable late_s
+    variable raw_name
+    set stress [stress_pairs $folder $cell_files]
+    set pair_pairs [dict get $stress pair]
+    set path_pairs [dict get $stress path]
+    set vdd [dict get $stress vdd]
+    set vss [dict get $stress vss]
+
     set wanted {}
     foreach pair [concat $pair_pairs $path_pairs [list [list $vdd $vss]]] {
         foreach net [lrange $pair 0 1] {
