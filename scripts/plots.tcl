@@ -69,31 +69,12 @@ proc plots::ramp_error {rows from to} {
 
 # ---------------------------------------------------------------- loop data
 # Rows {frequency magnitude_db phase_deg} of the loop gain rows {frequency re
-# im} that tian_loop_gain returns. The phase is unwrapped from the first point,
-# as unity_crossing does, so the phase margin is 180 deg plus the phase.
+# im} that tian_loop_gain returns, unwrapped as unity_crossing reads them, so
+# the phase margin is 180 deg plus the phase.
 proc plots::bode {gain} {
-    if {[llength $gain] < 2} {
-        error "fewer than two loop-gain points"
-    }
     set rows {}
-    set last_phase {}
-    foreach row $gain {
-        if {[llength $row] != 3} {
-            error "loop-gain row '$row' is not frequency, re, im"
-        }
-        lassign $row frequency real imaginary
-        if {$frequency <= 0} {
-            error "frequency $frequency is not positive"
-        }
-        set magnitude [expr {hypot($real, $imaginary)}]
-        if {$magnitude == 0.0} {
-            error "zero loop gain at $frequency Hz"
-        }
-        set phase [expr {atan2($imaginary, $real) * 180.0 / acos(-1)}]
-        if {$last_phase ne {}} {
-            set phase [expr {$phase - 360.0 * round(($phase - $last_phase) / 360.0)}]
-        }
-        set last_phase $phase
+    foreach row [loop_polar $gain] {
+        lassign $row frequency magnitude phase
         lappend rows [list $frequency [expr {20.0 * log10($magnitude)}] $phase]
     }
     return $rows

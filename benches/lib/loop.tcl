@@ -56,16 +56,19 @@ proc tian_loop_gain {voltage_rows current_rows} {
     return $gain
 }
 
-# ---------------------------------------------------------------- crossing
-# Returns the first frequency where |T| falls through 1 and the phase margin there.
-# The phase is unwrapped from the first point, which must show negative feedback.
-proc unity_crossing {gain} {
+# ---------------------------------------------------------------- polar form
+# Rows {frequency magnitude phase_deg} of loop-gain rows {frequency re im},
+# with the phase unwrapped from the first point.
+proc loop_polar {gain} {
     if {[llength $gain] < 2} {
         error "fewer than two loop-gain points"
     }
-    set previous {}
-    set offset 0.0
+    set rows {}
+    set last_phase {}
     foreach row $gain {
+        if {[llength $row] != 3} {
+            error "loop-gain row '$row' is not frequency, re, im"
+        }
         lassign $row frequency real imaginary
         if {$frequency <= 0} {
             error "frequency $frequency is not positive"
@@ -74,34 +77,38 @@ proc unity_crossing {gain} {
         if {$magnitude == 0.0} {
             error "zero loop gain at $frequency Hz"
         }
-        set phase [expr {atan2($imaginary, $real) * 180.0 / acos(-1) + $offset}]
-
-        if {$previous eq {}} {
-            if {$magnitude <= 1.0} {
-                error "loop gain is below 1 at the first point"
-            }
-            if {abs($phase) >= 90.0} {
-                error "loop gain at the first point has phase $phase, not negative feedback"
-            }
-        } else {
-            lassign $previous last_frequency last_magnitude last_phase
-            while {$phase - $last_phase > 180.0} {
-                set phase [expr {$phase - 360.0}]
-                set offset [expr {$offset - 360.0}]
-            }
-            while {$phase - $last_phase < -180.0} {
-                set phase [expr {$phase + 360.0}]
-                set offset [expr {$offset + 360.0}]
-            }
-            if {$magnitude < 1.0} {
-                set share [expr {log($last_magnitude) / (log($last_magnitude) - log($magnitude))}]
-                set log_frequency [expr {log($last_frequency) + $share * (log($frequency) - log($last_frequency))}]
-                set crossing [expr {exp($log_frequency)}]
-                set margin [expr {180.0 + $last_phase + $share * ($phase - $last_phase)}]
-                return [list $crossing $margin]
-            }
+        set phase [expr {atan2($imaginary, $real) * 180.0 / acos(-1)}]
+        if {$last_phase ne {}} {
+            set phase [expr {$phase - 360.0 * round(($phase - $last_phase) / 360.0)}]
         }
-        set previous [list $frequency $magnitude $phase]
+        set last_phase $phase
+        lappend rows [list $frequency $magnitude $phase]
+    }
+    return $rows
+}
+
+# ---------------------------------------------------------------- crossing
+# Returns the first frequency where |T| falls through 1 and the phase margin there.
+# The first point must show negative feedback.
+proc unity_crossing {gain} {
+    set polar [loop_polar $gain]
+    lassign [lindex $polar 0] frequency magnitude phase
+    if {$magnitude <= 1.0} {
+        error "loop gain is below 1 at the first point"
+    }
+    if {abs($phase) >= 90.0} {
+        error "loop gain at the first point has phase $phase, not negative feedback"
+    }
+    foreach previous [lrange $polar 0 end-1] row [lrange $polar 1 end] {
+        lassign $previous last_frequency last_magnitude last_phase
+        lassign $row frequency magnitude phase
+        if {$magnitude < 1.0} {
+            set share [expr {log($last_magnitude) / (log($last_magnitude) - log($magnitude))}]
+            set log_frequency [expr {log($last_frequency) + $share * (log($frequency) - log($last_frequency))}]
+            set crossing [expr {exp($log_frequency)}]
+            set margin [expr {180.0 + $last_phase + $share * ($phase - $last_phase)}]
+            return [list $crossing $margin]
+        }
     }
     error "loop gain never falls below 1"
 }
