@@ -10,13 +10,11 @@ source [file join $here lib model_fit.tcl]
 
 namespace eval model {
     variable root [file dirname $::here]
-    variable environment {}
     variable timing {}
 }
 
 # ---------------------------------------------------------------- environment
 proc model::setting {name} {
-    variable environment
     set key SIGNOFF_$name
     if {![info exists ::env($key)] || $::env($key) eq ""} {
         error "$key is not set"
