@@ -15,7 +15,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all osdi layout layout-png test unit model-check signoff hbm-sensitivity ballast-window crossings \
-        model-speed plots clean
+        model-speed plots pad-edges clean
 
 all: osdi layout build/extracted/input_core_sim.spice
 
@@ -74,6 +74,9 @@ crossings:
 
 model-speed:
 	$(TCLSH) scripts/model_speed.tcl
+
+pad-edges:
+	$(TCLSH) scripts/pad_edges.tcl
 
 # datasheet plots in doc/, from the benches of a copy of HEAD
 plots:
