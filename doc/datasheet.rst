@@ -1,0 +1,509 @@
+..
+   ----------------------------------------------------------------------------
+   datasheet.rst    datasheet of the delta-guard protected sense input
+   ----------------------------------------------------------------------------
+
+==========================================
+delta-guard protected sense input, SKY130
+==========================================
+
+1 Description
+=============
+
+delta-guard carries the voltage of a package pin to the 10 pF sampling
+capacitor of a monitor ADC in a 5 V power-management chip. It survives a
+2 kV human-body-model discharge on the pin without overstressing the gate
+oxide of its buffer, and it adds no clamp NMOS to the pad.
+
+Two low-voltage-triggered SCRs at the pad take the discharge, one from the pad
+to VSS (scr_down) and one from VDD to the pad (scr_up). A res_high_po series
+resistor (R_ser, 42 kohm at tt) and a secondary clamp of two 11 V kit diodes
+keep the fast part of the discharge off the buffer. A two-stage Miller-compensated
+follower with a g5v0d10v5 PMOS input pair drives the sampling capacitor, and
+a PMOS mirror biases it from a 10 uA reference. Every device is a SKY130 PDK
+device, apart from the pnpn core of each SCR, which is a Verilog-A compact
+model. The core (R_ser, the secondary clamp and the follower) is drawn. The
+SCRs are left to the pad ring, which must meet the requirements of
+section 4.5.
+
+1.1 Block diagram
+-----------------
+
+The figure shows the blocks and their nets.
+
+::
+
+                 VDD ─────────┬───────────────┬──────────────┐
+                              │               │              │
+                          ┌───┴───┐        D_up (kit)    ┌───┴──────┐
+                          │scr_up │           │          │ follower │
+   PAD ──┬────────────────┤ A→K   │   R_ser   │          │  +  out ├──┬── OUT ── 10 pF (ADC)
+         │                └───────┘──/\/\/──── IN_INT ───┤  -       │  │
+         │                          (res_high_po)  │  C_f  └──┬──┬────┘  │
+     ┌───┴────┐                                D_dn (kit)     │  └─ fb ─┘
+     │scr_down│                                   │          vbp
+     │ A→K    │                                   │           │
+     └───┬────┘                                   │     ┌─────┴──────┐
+         │                                        │     │bias_mirror │── IBIAS (10 uA in)
+ VSS ────┴────────────────────────────────────────┴─────┴────────────┘
+
+1.2 Pins
+--------
+
+The IP has five pins.
+
+====== ========= ==============================================================
+Pin    Type      Function
+====== ========= ==============================================================
+pad    analog    sense input at the bond pad, 0.3 to 2.7 V in operation
+out    analog    follower output to the ADC's 10 pF sampling capacitor
+vdd    supply    4.5 to 5.5 V
+vss    ground    substrate and return
+ibias  analog    reference current input, 10 uA into the pin
+====== ========= ==============================================================
+
+1.3 Views
+---------
+
+The views below are delivered.
+
+=============== ===================================== ===========================
+View            Files                                 Use
+=============== ===================================== ===========================
+Schematic       ip/\*.spice, va/scr.va                transistor-level simulation
+Layout          layout/input_core.tcl (Magic)         input_core, built by make
+Model           model/delta_guard.sv                  real-number system simulation
+=============== ===================================== ===========================
+
+2 Operating conditions
+======================
+
+The IP is specified under the conditions below.
+
+===================================== ================= ============
+Condition                             Range             Unit
+===================================== ================= ============
+Supply, VDD - VSS                     4.5 to 5.5        V
+Junction temperature                  -40 to 125        C
+Reference current into ibias          10                uA
+Pad voltage in operation              0.3 to 2.7        V
+Source resistance at the pad          10 (as measured)  kohm
+Load on out                           10 (MIM)          pF
+===================================== ================= ============
+
+Every figure is taken at five corners, with res and cap high at ss and low
+at ff.
+
+========= ========= ======== =============
+Corner    Process   Supply   Temperature
+========= ========= ======== =============
+tt        tt        5.0 V    27 C
+ss_cold   ss        4.5 V    -40 C
+ss_hot    ss        4.5 V    125 C
+ff_cold   ff        5.5 V    -40 C
+ff_hot    ff        5.5 V    125 C
+========= ========= ======== =============
+
+3 Electrical characteristics
+============================
+
+Unless a section names another run, the figures of sections 3 to 5 come from
+`signoff run` on signoff/delta_guard.toml and signoff/input_core.toml at
+commit 9434d7b (both SIGNOFF PASS). That run simulates input_core from its extracted layout, and
+the SCRs and bias_mirror from their schematics. The column "schematic" gives
+the worst corner of the earlier run at commit 43be48a, in which every block
+was simulated from its schematic with estimated wire loads.
+
+3.1 Signal path
+---------------
+
+The signal-path figures are listed below at each corner, extracted core.
+
+================================ ======= ======= ======= ======= ======= =========== ===============
+Figure                           tt      ss_cold ss_hot  ff_cold ff_hot  Schematic   Limit
+================================ ======= ======= ======= ======= ======= =========== ===============
+Ramp error, mV (1)               0.082   0.111   0.253   0.060   0.115   0.254       at most 5
+THD at 10 kHz, dB (2)            -97.5   -91.2   -86.1   -100.6  -92.7   -86.3       at most -70
+Pad capacitance at 1.5 V, pF     0.563   0.621   0.632   0.498   0.505   0.601       at most 1.2
+Pad leakage at 125 C, nA (3)     1.36    0.93    0.93    2.17    2.17    2.17        at most 20
+Unity-gain bandwidth, MHz        9.15    10.44   6.67    12.51   8.25    7.09        at least 5
+Phase margin, deg                81.5    93.4    82.1    82.0    72.4    71.3        at least 60
+R_ser x C_int, ns (4)            14.3    17.4    19.0    10.7    11.7                10 to 20
+================================ ======= ======= ======= ======= ======= =========== ===============
+
+(1) Largest abs(out - source) while the source ramps from 0.3 to 2.7 V in
+1 ms through 10 kohm, from 20 us on. (2) A 10 kHz sine from 0.3 to 2.7 V
+through 10 kohm. The specification's stretch goal of -80 dB is met as well.
+(3) The largest pad current with the pad swept from 0 V to the supply at
+125 C, at the corner's process and supply. (4) The time constant of R_ser and
+the IN_INT capacitance, as the model takes them from its block benches. It is
+a bound of the project's own, from the HBM budget.
+
+The figures below are taken at tt only, as the specification asks.
+
+==================================================== ========== =========== ===============
+Figure                                               Extracted  Schematic   Limit
+==================================================== ========== =========== ===============
+Supply current, idle, uA                             218        216         at most 400
+Offset, sigma of 30 mismatch samples, mV             2.32       2.40        at most 3 (stretch)
+THD with mismatch, worst of 5 samples, dB            -95.5      -97.2       at most -70
+==================================================== ========== =========== ===============
+
+The follower's systematic offset is 12 to 68 uV and its gain 0.99994 to
+0.99999 over the corners (section 6.2), so the ramp error is set by the lag of
+the input network and the loop rather than by a static error.
+
+.. image:: plot_ramp_error.png
+   :alt: output error against source voltage on the 0.3 to 2.7 V ramp
+
+.. image:: plot_loop.png
+   :alt: loop gain and phase of the follower into 10 pF
+
+3.2 Power-up
+------------
+
+With VDD ramped from 0 V to the corner's supply in 1 us and in 10 us, and the
+pad held at 0.3 or 2.7 V through 10 kohm, the output settles to within
+0.254 mV of the source, no SCR carries more than 0.60 uA, and the supply
+current returns to idle. These are rows of the project's own in the same run.
+
+4 ESD and latch-up
+==================
+
+4.1 Human-body model
+--------------------
+
+The four HBM benches discharge 100 pF at 2 kV through 1.5 kohm and 7.5 uH
+into the pad, with the chip unpowered, VDD and VSS joined by 1 nF and one rail
+grounded: PS and NS ground VSS, PD and ND ground VDD, and P and N are the
+polarity. The table gives the largest voltage from either input transistor's
+gate to its source, drain, bulk, VDD or VSS, over the whole run (peak) and
+after 10 ns (late), at each corner.
+
+================ ======= ======= ======= ======= ======= =========== ==============
+Figure, V        tt      ss_cold ss_hot  ff_cold ff_hot  Schematic   Limit
+================ ======= ======= ======= ======= ======= =========== ==============
+PS peak          4.70    4.92    4.29    4.92    4.42    4.93        at most 12
+PS late          4.70    4.92    4.29    4.92    4.42    4.93        at most 7
+NS peak          0.61    0.68    0.49    0.68    0.50    0.68        at most 12
+NS late          0.61    0.68    0.49    0.68    0.50    0.68        at most 7
+PD peak          0.92    1.00    0.72    1.01    0.73    1.01        at most 12
+PD late          0.92    1.00    0.72    1.01    0.73    1.01        at most 7
+ND peak          5.13    5.65    4.41    5.97    4.74    6.06        at most 12
+ND late          5.07    5.65    4.41    5.83    4.74    5.86        at most 7
+================ ======= ======= ======= ======= ======= =========== ==============
+
+The same benches report, without a limit, the largest late voltage across any
+transistor of the follower and bias_mirror (all late) and the voltage left
+between the rails after 10 ns (rails late).
+
+================ ======= ======= ======= ======= =======
+Figure, V        tt      ss_cold ss_hot  ff_cold ff_hot
+================ ======= ======= ======= ======= =======
+PS all late      4.70    4.92    4.29    4.92    4.42
+PS rails late    4.09    4.16    4.06    4.16    4.06
+NS all late      0.61    0.68    0.49    0.68    0.50
+NS rails late    0.00    0.00    0.00    0.00    0.00
+PD all late      0.92    1.00    0.72    1.01    0.73
+PD rails late    0.00    0.00    0.00    0.00    0.00
+ND all late      5.07    5.65    4.41    5.83    4.74
+ND rails late    5.10    5.08    3.96    5.83    4.62
+================ ======= ======= ======= ======= =======
+
+In PS and ND the SCRs turn off near 1 us, once the discharge current falls
+below their holding current, and the 1 nF then holds the rails (rails late)
+to the end of the run. The late figures therefore rest on the holding
+current staying below 2.5 mA. With it raised to 3.2 to 7.1 mA (the
+emitter shunts cut to 135 ohm) HBM ND leaves up to 8.4 V after 10 ns
+(runs/hbm_sensitivity.txt, `make hbm-sensitivity`, commit 49c241b).
+
+.. image:: plot_hbm.png
+   :alt: pad voltage and input gate-oxide voltage in the four HBM benches
+
+4.2 SCR characteristics
+-----------------------
+
+Each SCR is characterised alone on forced currents from 1 nA to 2 A and on a
+1.2 V/ns ramp. The two SCRs agree within 1.2 mV and 0.1 %, so one figure is
+given for both.
+
+===================================== ======= ======= ======= ======= ======= =================
+Figure                                tt      ss_cold ss_hot  ff_cold ff_hot  Limit
+===================================== ======= ======= ======= ======= ======= =================
+Trigger voltage, V                    10.90   10.94   10.82   10.94   10.82   10.5 to 11.5
+Least on-voltage (Vh), V              3.20    3.18    3.19    3.18    3.19    3.0 to 3.5
+Current at least on-voltage (Ih), mA  1.26    1.78    0.71    1.78    0.71    0.5 to 2.5
+On-voltage at 1.2 A, V                4.61    4.47    4.77    4.47    4.77    at most 6
+scr_up trigger on 1.2 V/ns, V         5.82    5.84    4.50    6.59    5.16    at most 7
+===================================== ======= ======= ======= ======= ======= =================
+
+The lower trigger bound is a limit of the specification. The others are
+limits of the project's own. Ih is read on a grid of 20 points a decade, so it
+is resolved to about 12 %. In the plot below, the few nanoamperes that scr_up
+carries from 0.1 V at 125 C are the reverse current of its substrate diode
+(VSS to VDD), which the lone-device bench places across the SCR. They are not
+pad leakage, which section 3.1 gives.
+
+.. image:: plot_scr_iv.png
+   :alt: forced-current I-V of scr_down and scr_up at -40 C and 125 C
+
+4.3 Latch-up and recovery
+-------------------------
+
+A fired SCR stays on only while its source can deliver the holding current
+above its least on-voltage. At 5.5 V and 125 C (ss_hot and ff_hot) the
+greatest pad source resistance that can hold either SCR on is 3.27 kohm, so a
+pad source of 5 kohm or more cannot latch it (rows of the project's own, at
+most 5 kohm).
+
+The recovery bench injects +100 mA and -100 mA into the pad for 1 us at 5.5 V
+and 125 C, with the pad driven from 0.3 or 2.7 V through 10 kohm. 10 us later
+the pad current is at most 0.0012 uA against the specification's 1 uA. The
+bench also starts each SCR, and both in series, in the on state at -40 C and
+125 C with a 10 mA kick of at least 3.5 mA peak anode current. Every one has
+turned off 10 us later, with pad current at most 0.0012 uA and supply current
+at most 6e-8 uA above idle.
+
+4.4 SCR model assumptions
+-------------------------
+
+The SCRs are schematics around a Verilog-A pnpn core, and their figures hold
+only as far as the assumptions below hold for the drawn devices.
+
+- The trigger voltage is set by the breakdown law of the core and is no lower
+  than 10.5 V, the drain rating of the g5v0d10v5 devices. The kit models no
+  avalanche, so this law is not taken from the PDK.
+- The least on-voltage is 3.18 to 3.20 V and the holding current 0.71 to
+  1.78 mA. They follow from the well and substrate resistors and the
+  anode-to-cathode spacing written in the subcircuits.
+- The multiplication law of the core is an on-state law fitted to give these
+  figures, not a physical avalanche model.
+- The model has no thermal failure current. The on-voltage at 1.2 A (4.8 V)
+  says nothing about the current at which a drawn SCR fails.
+- The n-well to substrate junction of scr_down, from VSS to the pad, is stood
+  in for by a pd2nw_11v0 diode, because the kit's n-well diode cannot be
+  called in the sign-off flow. The deep n-well of scr_up is likewise built
+  from kit diodes.
+
+The least on-voltage is about three times that of the thyristors of the
+reference design (1.0 V and 1.1 V in Table 1 of "A Thyristor-Only Input ESD
+Protection Scheme for CMOS RF ICs"). That reference relies on the series path
+of both thyristors needing 4 V to hold (its section 5.3). Here the series path
+from VDD through scr_up, the pad and scr_down to VSS must turn off across a
+5.5 V supply, which needs each least on-voltage above 2.75 V. The drawn SCRs
+must therefore show a least on-voltage of at least 3.0 V at 125 C. The
+integrator must confirm it by TLP (100 ns pulses past the snapback to 1.2 A)
+at 25 C and 125 C, and must confirm the holding current (0.5 to 2.5 mA) and
+the trigger voltage (10.5 to 11.5 V) on the same structures.
+
+4.5 Pad-ring requirements
+-------------------------
+
+The SCRs are not drawn. The pad ring that draws them must meet the values
+below, which the SCR subcircuits assume.
+
+======================================================= ======================== ===============================================
+Requirement                                             Value                    Source
+======================================================= ======================== ===============================================
+Forward-path ballast of scr_up                          3 to 100 ohm, 6 drawn    runs/ballast_window.txt, commit 83cc8b3
+SCR width                                               30 um                    ip/scr_down.spice, ip/scr_up.spice
+Anode-to-cathode spacing                                13.1 um                  ip/scr_down.spice, ip/scr_up.spice
+Least on-voltage of each SCR, by TLP                    at least 3.0 V at 125 C  section 4.4
+Pad source resistance that cannot hold a fired SCR      5 kohm or more           section 4.3
+======================================================= ======================== ===============================================
+
+Below 3 ohm of ballast the 1 nF is left charged in HBM PS, and at 2.5 ohm the
+worst buffer transistor sees 7.01 to 7.05 V after 10 ns.
+
+4.6 Pad edges in operation
+--------------------------
+
+The pad-edge study (`make pad-edges`, scripts/pad_edges.tcl, record
+runs/pad_edges.txt, commit 0a09949, input_core extracted) drives the powered
+pad from 1.5 V with one edge to a level from +7 to +50 V or from -1 to
+-50 V, with rise times from 1 ns to 1 us and source resistances from 50 ohm to
+10 kohm, at tt and ff_hot. The source holds the level for 2 us and then
+returns to 2.7 V after a positive edge or to 0.3 V after a negative one. An
+SCR counts as fired when it carries more than 1 mA with less than 7 V across
+it for 20 ns or more. The edges that fire an SCR are listed below.
+
+=============== ============ ============= =========== ===============================
+Edge            Rise time    Source        Corner      Result
+=============== ============ ============= =========== ===============================
++30 V           1 ns         50 ohm, 1 k   ff_hot      scr_down fires, turns off
++50 V           1 ns         50 ohm, 1 k   ff_hot      scr_down fires, turns off
++50 V           1 ns         50 ohm        tt          scr_down fires, turns off
++50 V           10 ns, 1 us  50 ohm        ff_hot      scr_down fires, turns off
+-50 V           1 ns         50 ohm        ff_hot      scr_up fires and holds 32 mA
+=============== ============ ============= =========== ===============================
+
+No edge to +16 V or less, or to -12 V or more, fires either SCR at any rise
+time or source resistance, and nothing fires through 10 kohm. With the supply
+up, the rail diodes hold the pad between about VSS - 1.2 V and VDD + 5.4 V, so
+VDD minus the pad never reaches the 10.9 V trigger of scr_up. The SCRs that
+fire are set off by the displacement current of a 1 ns edge, or, for
+scr_down, by the 1 A that a 50 V source through 50 ohm forces through the
+forward diode of scr_up. At tt the slower 50 V edges hold scr_down in
+breakdown near 1 mA at 10.85 V without snapping back. A fired scr_down always
+turns off, because 2.7 V is below its least on-voltage. The fired scr_up holds
+after the return to 0.3 V through 50 ohm, as section 4.3 predicts for any
+source below 3.27 kohm. A pad that can see edges below -30 V within 1 ns from
+a low-impedance source therefore needs a source resistance of 5 kohm or more.
+
+5 Layout
+========
+
+input_core is drawn by layout/input_core.tcl from the PDK's device
+generators and signed off on its own (signoff/input_core.toml, commit
+9434d7b, SIGNOFF PASS). Its figures are listed below.
+
+============================================= ====================================
+Figure                                        Value
+============================================= ====================================
+Area                                          15774 um2
+Extracted wiring capacitance                  704 fF
+DRC, KLayout deck and Magic                   no violation
+LVS against the schematic                     match, 13 devices, 6 ports
+THD of the core alone, 10 pF, worst corner    -85.7 dB at ss_hot (limit -70 dB)
+============================================= ====================================
+
+The input pair is one 20-finger device in its own n-well, tied to the tail,
+with its fingers in two-finger groups A B B A A B B A between dummies. The
+NMOS mirror is interdigitated D O O D between dummies. R_ser is eight
+res_high_po strips of 1.41 x 21.5 um in series, and Cc is three MIM units of
+30 x 26.68 um. Magic extracts the 11 V clamp diodes without the rs_int=0 of
+the schematic, so layout/extracted.tcl sets it on the extracted netlist, with
+perim=0 on D_dn as in the schematic (doc/failures.rst, 1.1 and 1.2).
+
+.. image:: input_core_layout.png
+   :alt: layout of input_core
+
+6 Real-number model
+===================
+
+6.1 Use
+-------
+
+model/delta_guard.sv is a real-number SystemVerilog model of the whole input
+for system simulation, with the pins of section 1.2 as real ports. The pad is
+driven by a Thevenin source, so the model adds three ports.
+
+========================= ========== =============================================
+Port                      Type       Function
+========================= ========== =============================================
+pad                       in real    open-circuit voltage of the pad's source, V
+pad_rs                    in real    resistance of that source, ohm
+pad_v                     out real   pad voltage, V
+pad_i                     out real   current into the pad, A
+out                       out real   follower output, V
+vdd, vss                  in real    rail voltages, V
+ibias                     in real    reference current, A
+scr_down_on, scr_up_on    out logic  each SCR's state
+========================= ========== =============================================
+
+Each parameter is one physical quantity. Their defaults are the tt figures
+of section 6.2. The model takes a backward-Euler step every time_step (1 ns
+by default) on the pad and IN_INT nodes, and steps the follower as a
+second-order closed loop set by its unity-gain frequency and phase margin.
+Inside the rails the network is linear and solved directly. Beyond them, or
+with an SCR on, Newton solves the diode and SCR laws. A step must be short
+against the edges of interest. On a steady ramp backward Euler gives the exact
+lag at any step, and the model bench runs it at 100 ns.
+
+The model covers the transfer (offset, gain, the output floor and the top of
+the common-mode range, where the output rises to VDD), the loop's settling,
+R_ser with the pad and IN_INT capacitances, the pad leakage against pad
+voltage and temperature, the SCR diodes and the secondary clamp beyond the
+rails, and each SCR's trigger, least on-voltage, holding current and
+on-resistance. Its rails are ideal sources.
+
+6.2 Parameters by corner
+------------------------
+
+The model bench of the sign-off run (`model` in signoff/delta_guard.toml)
+runs the block benches at each corner, writes the parameters below into its
+run folder (model_params.svh), runs the model in Icarus on the ramp, and
+compares it with the transistors. No parameter is taken from that ramp.
+
+========================================= ========== ========== ========== ========== ==========
+Parameter                                 tt         ss_cold    ss_hot     ff_cold    ff_hot
+========================================= ========== ========== ========== ========== ==========
+offset_v at 1.5 V, uV                     12.5       39.1       68.3       12.2       14.9
+gain                                      0.999987   0.999969   0.999936   0.999990   0.999978
+out_low_v, mV                             30.0       20.5       58.6       19.6       57.6
+common_mode_drop_v, V                     0.47       0.73       0.33       0.65       0.28
+loop_unity_hz, MHz                        9.15       10.44      6.67       12.51      8.25
+loop_margin_deg                           81.5       93.4       82.1       82.0       72.4
+r_series_ohm, kohm                        41.8       45.9       50.0       35.0       38.1
+c_pad_f, pF                               0.224      0.247      0.255      0.193      0.199
+c_int_f, pF                               0.341      0.378      0.381      0.305      0.307
+leak_floor_a, pA                          26.9       29.8       29.8       22.5       22.5
+leak_floor_s, pA/V                        39.9       40.1       40.1       39.8       39.8
+leak_hot_a (125 C), pA                    -676       -435       -435       -1113      -1113
+leak_hot_s (125 C), pA/V                  63.2       34.5       34.5       122        122
+leak_activation_ev                        0.596      0.637      0.637      0.562      0.562
+vss_diode_is_a / n / rs_ohm               1.6e-12    4.1e-15    5.3e-10    3.6e-14    7.6e-10
+                                          1.36 / 2.6 1.44 / 2.7 1.23 / 2.0 1.53 / 2.8 1.26 / 1.9
+vdd_diode_is_a / n / rs_ohm               4.0e-12    9.3e-15    8.6e-10    5.1e-14    1.4e-9
+                                          1.40 / 8.5 1.46 / 8.7 1.25 / 8.0 1.50 / 9.0 1.28 / 8.0
+clamp_up_is_a / n                         7.8e-16    2.2e-20    3.4e-11    2.2e-20    3.4e-11
+                                          1.36       1.36       1.36       1.36       1.36
+clamp_down_is_a / n                       5.4e-15    3.4e-19    2.2e-11    3.4e-19    2.2e-11
+                                          1.08       1.08       1.08       1.08       1.08
+scr trigger_v                             10.90      10.94      10.82      10.94      10.82
+scr holding_v                             3.204      3.182      3.188      3.182      3.188
+scr holding_a, mA                         1.26       1.78       0.71       1.78       0.71
+scr on_ohm                                1.17       1.08       1.32       1.08       1.32
+========================================= ========== ========== ========== ========== ==========
+
+The diode saturation currents are taken at the corner's temperature
+(extract_temp_c) and scale with temp_c by the junction law. The leakage is a
+floor plus a part taken at 125 C that scales with the activation energy. Its
+curves are swept at -40 C, 85 C and 125 C at the corner's process and supply,
+so the leakage parameters of the two corners of each process are the same.
+The SCR figures are those of scr_down, and scr_up differs by at most 1.2 mV
+and 0.1 %.
+
+6.3 Agreement and speed
+-----------------------
+
+The table gives, for each corner, the largest difference between the model's
+output and the transistors' on the 0.3 to 2.7 V ramp through 10 kohm into
+10 pF (row model_agreement, sign-off run of commit 9434d7b, input_core
+extracted), and the speed of the model against the transistors on the same
+ramp (runs/model_speed.txt, `make model-speed`, commit c99315f, whose
+circuits and model are those of 9434d7b).
+
+========================================= ======= ======= ======= ======= =======
+Figure                                    tt      ss_cold ss_hot  ff_cold ff_hot
+========================================= ======= ======= ======= ======= =======
+Model against transistors, mV (max 1)     0.041   0.046   0.115   0.030   0.066
+Model run, s (vvp, 100 ns step)           0.127   0.170   0.124   0.163   0.153
+Transistor run, s (ngspice)               0.628   0.566   0.589   0.693   0.576
+Speed ratio, transistors over model       4.9     3.3     4.8     4.3     3.8
+========================================= ======= ======= ======= ======= =======
+
+The times are wall-clock seconds of one single-threaded process each,
+start-up included, so the ratio is modest on a ramp that ngspice takes in
+1 us steps. The gain of the model is in runs with fast pad edges, clamp
+conduction or many inputs, where the transistor netlist slows down.
+
+7 Limitations
+=============
+
+- The SCRs are schematic. Their figures rest on the assumptions of
+  section 4.4 and must be confirmed on the drawn pad ring by TLP.
+- The n-well to substrate diode of scr_down is stood in for by a pd2nw_11v0
+  diode, because the sign-off flow cannot call the kit's n-well diode
+  (signoff/pending, scr_well_diode). The input pair's own n-well has no well
+  diode in the extracted netlist for the same reason.
+- Offset mismatch is given as a sigma at tt from 30 samples. The model holds
+  the systematic offset only.
+- The model has ideal rails, so it does not show an HBM event with floating
+  rails or a rail that moves. It has no slew-rate limit, and it fires scr_up
+  at its DC trigger only, not at the lower trigger that a fast edge gives
+  through the gate coupling (section 4.2).
+- A fast negative pad edge (-50 V in 1 ns through 50 ohm, section 4.6) can
+  latch scr_up on a powered chip at ff_hot. A pad source of 5 kohm or more
+  cannot hold it.
+- Antenna and density rules were not run on input_core.
