@@ -94,6 +94,8 @@ module delta_guard #(
 
     localparam real leak_scale = $exp(-leak_activation_ev / boltzmann_ev
                                  * (1.0 / kelvin_model - 1.0 / (hot_c + kelvin)));
+    localparam real leak_a     = leak_floor_a + leak_scale * leak_hot_a;
+    localparam real leak_s     = leak_floor_s + leak_scale * leak_hot_s;
 
     // ------------------------------------------------------------ junction law
     // Saturation current at temp_c from its value at extract_temp_c.
@@ -149,11 +151,20 @@ module delta_guard #(
         return holding_a + (v - holding_v) / on_ohm;
     endfunction
 
+    // Fired at the trigger, released below the holding current.
+    function automatic logic scr_state(input logic on, input real v, input real trigger_v,
+                                       input real holding_v, input real holding_a,
+                                       input real on_ohm);
+        if (!on)
+            return v >= trigger_v;
+        return on_current(v, holding_v, holding_a, on_ohm) >= holding_a;
+    endfunction
+
     // ------------------------------------------------------------ pad current
     task automatic pad_branches(input real v, output real current, output real slope);
         real i, g;
-        current = leak_floor_a + leak_floor_s * v + leak_scale * (leak_hot_a + leak_hot_s * v);
-        slope   = leak_floor_s + leak_scale * leak_hot_s;
+        current = leak_a + leak_s * v;
+        slope   = leak_s;
 
         // scr_down: reverse diode below VSS, on-state above it
         diode(vss - v, vss_diode_is, vss_diode_n, vss_diode_rs_ohm, i, g);
@@ -187,7 +198,6 @@ module delta_guard #(
     // ------------------------------------------------------------ state
     real v_int;
     real out_rate;
-    real step_time;
     bit  started;
 
     initial begin
@@ -198,7 +208,6 @@ module delta_guard #(
         out_rate    = 0.0;
         scr_down_on = 1'b0;
         scr_up_on   = 1'b0;
-        step_time   = time_step * 1e9;
         started     = 1'b0;
     end
 
@@ -207,8 +216,6 @@ module delta_guard #(
     // second-order response to IN_INT.
     localparam real series_g  = 1.0 / r_series_ohm;
     localparam real rate_gain = loop_w0 * loop_p2;
-    localparam real leak_a    = leak_floor_a + leak_scale * leak_hot_a;
-    localparam real leak_s    = leak_floor_s + leak_scale * leak_hot_s;
 
     // Inside the rails every diode is reverse biased by more than quiet_v and
     // carries its saturation current, so the network is linear and solved
@@ -264,7 +271,7 @@ module delta_guard #(
     endtask
 
     task automatic advance();
-        real source_g, vp, vi, down_v, up_v, target;
+        real source_g, vp, vi, target;
 
         // The first step is a DC solution with both SCRs off, as an operating point.
         source_g = 1.0 / ((pad_rs > 1e-3) ? pad_rs : 1e-3);
@@ -276,21 +283,10 @@ module delta_guard #(
         pad_v = vp;
         v_int = vi;
 
-        // SCR state, fired at the trigger and released below the holding current
-        down_v = vp - vss;
-        up_v   = vdd - vp;
-        if (!scr_down_on && down_v >= scr_down_trigger_v)
-            scr_down_on = 1'b1;
-        else if (scr_down_on
-                 && on_current(down_v, scr_down_holding_v, scr_down_holding_a, scr_down_on_ohm)
-                    < scr_down_holding_a)
-            scr_down_on = 1'b0;
-        if (!scr_up_on && up_v >= scr_up_trigger_v)
-            scr_up_on = 1'b1;
-        else if (scr_up_on
-                 && on_current(up_v, scr_up_holding_v, scr_up_holding_a, scr_up_on_ohm)
-                    < scr_up_holding_a)
-            scr_up_on = 1'b0;
+        scr_down_on = scr_state(scr_down_on, vp - vss, scr_down_trigger_v,
+                                scr_down_holding_v, scr_down_holding_a, scr_down_on_ohm);
+        scr_up_on   = scr_state(scr_up_on, vdd - vp, scr_up_trigger_v,
+                                scr_up_holding_v, scr_up_holding_a, scr_up_on_ohm);
 
         // follower: linear inside its common-mode range, at VDD above it
         if (ibias < 0.5 * ibias_nominal || vdd - vss < supply_min_v)
@@ -315,7 +311,7 @@ module delta_guard #(
     // The step runs after every other event of its time slot, so a source
     // written at the same time is seen in this step.
     always begin
-        #(step_time);
+        #(time_step * 1e9);
         #0;
         advance();
     end
