@@ -18,8 +18,8 @@ set lines [list [format "%-8s  %8s  %12s  %14s  %7s" \
     corner error_mv model_s transistors_s ratio]]
 foreach corner $corners {
     set figures [dict get [study::simulate $copy $config model $corner] figures]
-    set timing [study::read_text [file join $copy build signoff delta_guard.sim.model \
-        spec model $corner timing.txt]]
+    set timing [study::read_text [file join [study::run_folder $copy $config model $corner] \
+        timing.txt]]
     if {![regexp -line {^model_s = (\S+)$} $timing -> model_s]
             || ![regexp -line {^transistors_s = (\S+)$} $timing -> transistors_s]
             || ![string is double -strict $model_s] || ![string is double -strict $transistors_s]

@@ -152,28 +152,16 @@ proc plots::draw {folder name script png size} {
 }
 
 # ---------------------------------------------------------------- run folders
-proc plots::bench_folder {copy bench} {
-    variable config
-    set folder [file join $copy build signoff \
-        [file rootname [file tail $config]].sim.$bench spec $bench]
-    if {![file isdirectory $folder]} {
-        error "no run folder $folder"
-    }
-    return $folder
-}
-
 proc plots::run_folder {copy bench corner} {
-    set folder [file join [bench_folder $copy $bench] $corner]
-    if {![file isdirectory $folder]} {
-        error "no run folder $folder"
-    }
-    return $folder
+    variable config
+    study::run_folder $copy $config $bench $corner
 }
 
 # The folder of one temperature of an --at sweep, which signoff names
 # CORNER_temp_VALUE.
 proc plots::temp_folder {copy bench corner temp} {
-    set base [bench_folder $copy $bench]
+    variable config
+    set base [study::run_folder $copy $config $bench]
     set found {}
     foreach folder [glob -nocomplain -directory $base -type d ${corner}_temp_*] {
         set value [string range [file tail $folder] [string length ${corner}_temp_] end]

@@ -145,6 +145,17 @@ proc study::oxide_columns {figures} {
 }
 
 # ---------------------------------------------------------------- simulation
+# The folder where `signoff sim` of CONFIG left BENCH in the copy, at CORNER
+# when one is given.
+proc study::run_folder {copy config bench {corner ""}} {
+    set folder [file join $copy build signoff \
+        [file rootname [file tail $config]].sim.$bench spec $bench $corner]
+    if {![file isdirectory $folder]} {
+        error "no run folder $folder"
+    }
+    return $folder
+}
+
 # Runs one bench at one corner of a configuration, from folder, and returns
 # what parse_sim makes of it. A missed row still returns its figures.
 proc study::simulate {folder config bench corner args} {
