@@ -4,8 +4,17 @@
 
 .subckt input_core pad out fb vbp vdd vss
 
-* series resistor, 40 kohm
-xrser    pad    in_int vss  sky130_fd_pr__res_high_po  w=1.41 l=172
+* series resistor
+* Eight strips of 1.41 x 21.5 um in series, as drawn, 41.8 kohm at tt. Each joint
+* adds an end contact of 0.28 kohm, which one 172 um strip (39.9 kohm) would not have.
+xrser1   pad    rser1  vss  sky130_fd_pr__res_high_po_1p41  l=21.5
+xrser2   rser1  rser2  vss  sky130_fd_pr__res_high_po_1p41  l=21.5
+xrser3   rser2  rser3  vss  sky130_fd_pr__res_high_po_1p41  l=21.5
+xrser4   rser3  rser4  vss  sky130_fd_pr__res_high_po_1p41  l=21.5
+xrser5   rser4  rser5  vss  sky130_fd_pr__res_high_po_1p41  l=21.5
+xrser6   rser5  rser6  vss  sky130_fd_pr__res_high_po_1p41  l=21.5
+xrser7   rser6  rser7  vss  sky130_fd_pr__res_high_po_1p41  l=21.5
+xrser8   rser7  in_int vss  sky130_fd_pr__res_high_po_1p41  l=21.5
 
 * secondary clamp
 * D_up has 2.4 times the area of D_dn so that their slopes of C(V) cancel near 1.5 V.
