@@ -25,8 +25,12 @@ instance is now called with rs_int=0, as the kit's own ESD diode wrappers do.
 The pw2nd, ps2dn, pw2dn and pw2nd_05v5 diodes stop a transient with "timestep
 too small" once forward-biased by half their sidewall built-in voltage (0.145 V
 for pw2nd). HBM NS stalled at 2.36 ns on the clamp diode D_dn, and HBM ND at
-ff_hot at 2.8 ns. These diodes are called with perim=0. Under the kit's scale
-the sidewall term is below 1e-20 F.
+ff_hot at 2.8 ns. These diodes are called with perim=0. The kit takes perim
+in um, so the term dropped is not negligible: 8.5e-17 F and 5.8e-17 A (at
+30 C) a micrometre for pw2nd. For D_dn (18 um) it is 1.4 fF at 1.5 V and
+5.8 pA at 125 C, and for each 64 um n+ strip of the SCRs 5.1 fF and 21 pA
+(tt). An earlier note put it below 1e-20 F, which read the perimeter in
+metres.
 
 1.3 Parasitic well diodes of the kit
 ------------------------------------

@@ -21,8 +21,8 @@ xrser8   rser7  in_int vss  sky130_fd_pr__res_high_po_1p41  l=21.5
 * rs_int=0 because the kit's series resistance, divided by an area in um2, comes out
 * near 1e-11 ohm and drowns every other conductance on IN_INT at DC.
 * D_dn takes perim=0 because the sidewall charge of pw2nd_11v0 stops a transient
-* once IN_INT is 0.145 V below VSS (HBM NS). Its sidewall term is below 1e-20 F
-* under the kit's scale.
+* once IN_INT is 0.145 V below VSS (HBM NS). The 18 um of sidewall so dropped is
+* 1.4 fF at 1.5 V and 5.8 pA at 125 C (tt), under 1 % of C_int and of pad leakage.
 xd_up    in_int vdd     sky130_fd_pr__diode_pd2nw_11v0  area=48 perim=28 rs_int=0
 xd_dn    vss    in_int  sky130_fd_pr__diode_pw2nd_11v0  area=20 perim=0  rs_int=0
 

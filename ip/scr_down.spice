@@ -6,8 +6,8 @@
 * series resistance becomes about 1e-11 ohm once ngspice divides it by the area
 * in um2, which leaves the node current unresolved below microamperes.
 * The n+/p diodes get perim=0, because their sidewall charge stops the
-* transient at half the sidewall built-in voltage (0.145 V forward). Under the
-* kit's scale that sidewall term is below 1e-20 F anyway.
+* transient at half the sidewall built-in voltage (0.145 V forward). The 64 um
+* of sidewall so dropped on each is 5.1 fF at 1.5 V and 21 pA at 125 C (tt).
 
 .subckt scr_down pad vss
 

@@ -7,7 +7,9 @@
 * in um2, which leaves the node current unresolved below microamperes.
 * The n+/p and deep-n-well diodes get perim=0, because their sidewall charge
 * stops the transient at half the sidewall built-in voltage once forward
-* biased. Under the kit's scale that sidewall term is below 1e-20 F anyway.
+* biased. The 64 um of sidewall so dropped on each n+/p diode is 5.1 fF at
+* 1.5 V and 21 pA at 125 C (tt). The 140 um of the deep n-well would add 8.9 fF
+* at 5 V and 0.13 nA from VDD to VSS at 125 C.
 
 .subckt scr_up vdd pad vss
 
