@@ -38,8 +38,9 @@ build/gds/input_core.gds: layout/input_core.tcl
 build/extracted/input_core.spice: build/gds/input_core.gds ip/input_core.spice ip/follower.spice
 	$(SIGNOFF) extract signoff/input_core.toml input_core -D simulated=
 
-build/extracted/input_core_sim.spice: build/extracted/input_core.spice layout/extracted.tcl
-	$(TCLSH) layout/extracted.tcl $< $@
+# Magic is run again on a lone MIM unit of each size, for the plate overlap
+build/extracted/input_core_sim.spice: build/extracted/input_core.spice layout/extracted.tcl layout/mim_units.tcl
+	MAGIC=$(MAGIC) MAGICRC=$(MAGICRC) $(TCLSH) layout/extracted.tcl $< $@
 
 # committed view of the layout, for the documents
 layout-png: build/gds/input_core.gds layout/plot.py
