@@ -7,8 +7,8 @@
 # ngspice divides by the area in um2 to about 1e-11 ohm. That draws microamps
 # out of in_int at DC and stalls the HBM transients, so rs_int=0 is set as in
 # the schematic. The n+/p-well diode also gets perim=0 as in the schematic,
-# because its sidewall charge stops a transient 0.145 V into forward bias;
-# under the kit's scale that term is below 1e-20 F.
+# because its sidewall charge stops a transient 0.145 V into forward bias.
+# The 18 um of sidewall so dropped is 1.4 fF at 1.5 V and 5.8 pA at 125 C (tt).
 
 namespace eval extracted {
     variable strip_model  sky130_fd_pr__res_high_po_1p41
