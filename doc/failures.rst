@@ -208,3 +208,27 @@ A model test with the rails 15 V apart fired scr_up at time zero, where the
 pad still sat at 0 V, and the on-state then fired scr_down. The model now
 takes a DC solution with both SCRs off as its first step, as an operating
 point, and the test keeps the other SCR's trigger beyond its rails.
+
+1.21 Series resistor drawn in strips
+------------------------------------
+
+R_ser was drawn as eight res_high_po strips of 21.5 um in series while the
+schematic had one strip of 172 um. LVS adds the lengths, so it matched, but
+each joint adds an end contact of 0.28 kohm, and the drawn resistor is
+41.84 kohm at tt against 39.89 kohm for the schematic (+4.9 %). The schematic
+now has the eight strips that are drawn, so both views simulate the same
+resistor.
+
+1.22 MIM plate overlap counted as wiring
+----------------------------------------
+
+Magic's extraction counts the metal3-to-metal4 overlap inside every MIM unit
+as wiring capacitance between its plates: 70.3 fF for each 30 x 26.68 um unit
+of Cc and 10.4 fF for C_f, 221 of the 704 fF of wiring reported. The top
+plate shields that overlap on silicon, and the kit's model already holds the
+plate capacitance, so Cc was simulated 4 % large and the unity-gain frequency
+read 3 % low (9.15 against 9.44 MHz at tt). layout/mim_units.tcl now has
+Magic generate and extract a lone kit unit of each size with the sign-off
+settings, and layout/extracted.tcl takes that plate capacitance off the
+capacitance between each unit's two nets. It stops with an error where a unit
+has nothing to correct or a result would fall below zero.
