@@ -33,24 +33,46 @@ proc vwire {layer x y1 y2 w} {
     rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
 }
 
-proc via1 {x y} {
-    pad metal1 $x $y 0.3
-    pad metal2 $x $y 0.3
-    pad via1 $x $y 0.2
-}
-proc via2 {x y} {
-    pad metal2 $x $y 0.3
-    pad metal3 $x $y 0.35
-    pad via2 $x $y 0.2
-}
-proc via3 {x y} {
-    pad metal3 $x $y 0.35
-    pad metal4 $x $y 0.35
-    pad via3 $x $y 0.2
+# cut size, spacing and border in Magic's GDS output
+array set cut {
+    via1 {0.15 0.17 0.055}
+    via2 {0.2  0.2  0.04}
+    via3 {0.2  0.2  0.06}
 }
 
-proc pin {name layer x y index} {
-    pad $layer $x $y 0.4
+# Half-size of a contact that comes out as n x n cuts. The extra 0.01 um
+# keeps rounding from dropping a row.
+proc span {via n} {
+    global cut
+    lassign $cut($via) size space border
+    return [expr {($n * $size + ($n - 1) * $space) / 2.0 + $border + 0.01}]
+}
+
+# A single cut keeps the small square; an array gets 0.05 um of metal around it.
+proc via_pad {via lower upper x y cuts single} {
+    if {$cuts == 1} {
+        lassign $single half below above
+    } else {
+        set half [span $via $cuts]
+        set below [expr {$half + 0.05}]
+        set above $below
+    }
+    pad $lower $x $y $below
+    pad $upper $x $y $above
+    pad $via $x $y $half
+}
+proc via1 {x y {cuts 1}} {via_pad via1 metal1 metal2 $x $y $cuts {0.2 0.3 0.3}}
+proc via2 {x y {cuts 1}} {via_pad via2 metal2 metal3 $x $y $cuts {0.2 0.3 0.35}}
+proc via3 {x y {cuts 1}} {via_pad via3 metal3 metal4 $x $y $cuts {0.2 0.35 0.35}}
+
+# supply strap on metal4 joined to a metal2 rail end by 3 x 3 cuts
+proc drop {x y} {
+    via2 $x $y 3
+    via3 $x $y 3
+}
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make $index
 }
@@ -266,7 +288,6 @@ hwire metal4 65.65 114.6 40 0.8
 # out from the drive to the load and the pin
 via2 62 33
 via2 62 57
-vwire metal3 62 32.6 80 0.8
 
 # ---------------------------------------------------------------- compensation
 # Rz from out (top) to nz (bottom); nz goes to the bottom plate of the lowest unit.
@@ -292,56 +313,91 @@ foreach {first second} {0 1 2 3 4 5 6 7} {
 foreach {first second} {1 2 3 4 5 6} {
     rect metal1 [expr {[lindex $strips $first] - 0.5}] 66.3 [expr {[lindex $strips $second] + 0.5}] 67.3
 }
-via1 [lindex $strips 0] 67.3
-hwire metal2 -40 [lindex $strips 0] 67.3 0.6
-via1 [lindex $strips 7] 67.3
-via2 [lindex $strips 7] 67.3
+set top_join 67.25
+via1 [lindex $strips 0] $top_join 2
+via2 [lindex $strips 0] $top_join 2
+via1 [lindex $strips 7] $top_join 2
+via2 [lindex $strips 7] $top_join 2
 
 # guard ring to vss
-hwire metal1 -37.3 -29.8 50 0.8
-via1 -37 50
+hwire metal1 -37.4 -29.8 50 0.8
+via1 -37 50 2
 
 # ---------------------------------------------------------------- in_int
 # One metal3 spine down the input side, from the resistor to C_f.
 set y [expr {[edge xpair 1] + 0.45}]
-via2 30.6 $y
+via2 30.6 $y 2
 hwire metal3 -15.8 31 $y 0.8
-vwire metal3 [lindex $strips 7] 66.9 $y 0.8
+vwire metal3 [lindex $strips 7] $top_join $y 0.8
 vwire metal3 -9 12 [expr {$y + 0.4}] 0.8
 
 # D_up: anode to in_int, n-well ring to vdd, outer ring to vss
-via1 -22 32
-via2 -22 32
+via1 -22 32 2
+via2 -22 32 2
 hwire metal3 -22 -9 32 0.8
-via1 -17.4 33.5
-hwire metal2 -17.4 -12 33.5 0.6
-hwire metal1 -37.3 -27.5 30 0.8
-via1 -37 30
+
+# The n-well ring carries only 0.23 um of metal1, so the array sits on a
+# local widening between the anode and the outer ring.
+via1 -17.3 33.5 2
+hwire metal2 -17.3 -12 33.5 0.7
+hwire metal1 -37.4 -27.5 30 0.8
+via1 -37 30 2
 
 # D_dn: cathode to in_int, ring to vss
-via1 -22 20
-via2 -22 20
+via1 -22 20 2
+via2 -22 20 2
 hwire metal3 -22 -9 20 0.8
-hwire metal1 -37.3 -25 20 0.8
-via1 -37 20
+hwire metal1 -37.4 -25 20 0.8
+via1 -37 20 2
 
 # C_f: top plate up and over to in_int, bottom plate to vss
 vwire metal4 -22 8 12.4 0.8
 hwire metal4 -22.4 -8.6 12 0.8
-via3 -9 12
-hwire metal3 -37.35 -28 4 0.8
-via2 -37 4
+via3 -9 12 2
+hwire metal3 -37.4 -28 4 0.8
+via2 -37 4 2
+
+# ---------------------------------------------------------------- supply straps
+# Both straps run on metal4 from the pad pin to the right edge of Cc, 1.08 um
+# clear of its plates.
+set left    -40
+set right   145.93
+set bottom  -5.5
+set top     85.5
+set strap   2.0
+
+set vss_y [expr {$bottom + $strap / 2.0}]
+set vdd_y [expr {$top - $strap / 2.0}]
+hwire metal4 $left $right $vss_y $strap
+hwire metal4 $left $right $vdd_y $strap
+
+vwire metal2 -37 [expr {$vss_y - 0.75}] 2 1.5
+vwire metal2 85.25 [expr {$vss_y - 0.75}] 14.5 1.5
+drop -37 $vss_y
+drop 85.25 $vss_y
+
+vwire metal2 -12 74.75 [expr {$vdd_y + 0.75}] 1.5
+vwire metal2 85.25 73.25 [expr {$vdd_y + 0.75}] 1.5
+drop -12 $vdd_y
+drop 85.25 $vdd_y
 
 # ---------------------------------------------------------------- pins
-pin pad  metal2 -39.6 67.3 1
-pin out  metal3 62    79.6 2
-vwire metal4 58 $fb_y 80 0.8
+hwire metal3 $left [lindex $strips 0] $top_join 0.8
+pin pad metal3 $left [expr {$top_join - 0.4}] [expr {$left + 0.8}] [expr {$top_join + 0.4}] 1
+
+vwire metal3 62 32.6 $top 0.8
+pin out metal3 61.6 [expr {$top - 0.8}] 62.4 $top 2
+
 via2 58 $fb_y
-via3 58 $fb_y
-pin fb   metal4 58    79.6 3
-pin vbp  metal2 3.4   50   4
-pin vdd  metal2 -12.6 74.2 5
-pin vss  metal2 -37   2.6  6
+vwire metal3 58 $fb_y $top 0.8
+pin fb metal3 57.6 [expr {$top - 0.8}] 58.4 $top 3
+
+via2 54 50 2
+vwire metal3 54 50 $top 0.8
+pin vbp metal3 53.6 [expr {$top - 0.8}] 54.4 $top 4
+
+pin vdd metal4 $left [expr {$top - $strap}] [expr {$left + $strap}] $top 5
+pin vss metal4 $left $bottom [expr {$left + $strap}] [expr {$bottom + $strap}] 6
 
 # ---------------------------------------------------------------- output
 select top cell
