@@ -107,10 +107,10 @@ ff_hot    ff        5.5 V    125 C
 3 Electrical characteristics
 ============================
 
-Unless a section names another run, the figures of sections 3 to 5 come from
+Unless a section names another run, the figures of sections 3 to 6 come from
 `signoff run` on signoff/delta_guard.toml and signoff/input_core.toml at
-commit 9434d7b (both SIGNOFF PASS). That run simulates input_core from its extracted layout, and
-the SCRs and bias_mirror from their schematics. The column "schematic" gives
+commit 5fc1d50 (both SIGNOFF PASS). That run simulates input_core from its
+extracted layout, and the SCRs and bias_mirror from their schematics. The column "schematic" gives
 the worst corner of the earlier run at commit 43be48a, in which every block
 was simulated from its schematic with estimated wire loads.
 
@@ -122,13 +122,13 @@ The signal-path figures are listed below at each corner, extracted core.
 ================================ ======= ======= ======= ======= ======= =========== ===============
 Figure                           tt      ss_cold ss_hot  ff_cold ff_hot  Schematic   Limit
 ================================ ======= ======= ======= ======= ======= =========== ===============
-Ramp error, mV (1)               0.082   0.111   0.253   0.060   0.115   0.254       at most 5
-THD at 10 kHz, dB (2)            -97.5   -91.2   -86.1   -100.6  -92.7   -86.3       at most -70
-Pad capacitance at 1.5 V, pF     0.563   0.621   0.632   0.498   0.505   0.601       at most 1.2
+Ramp error, mV (1)               0.079   0.111   0.253   0.058   0.115   0.254       at most 5
+THD at 10 kHz, dB (2)            -97.6   -91.5   -86.3   -100.7  -92.7   -86.3       at most -70
+Pad capacitance at 1.5 V, pF     0.553   0.611   0.622   0.488   0.495   0.601       at most 1.2
 Pad leakage at 125 C, nA (3)     1.36    0.93    0.93    2.17    2.17    2.17        at most 20
-Unity-gain bandwidth, MHz        9.15    10.44   6.67    12.51   8.25    7.09        at least 5
-Phase margin, deg                81.5    93.4    82.1    82.0    72.4    71.3        at least 60
-R_ser x C_int, ns (4)            14.3    17.4    19.0    10.7    11.7                10 to 20
+Unity-gain bandwidth, MHz        9.44    10.72   6.86    12.94   8.54    7.09        at least 5
+Phase margin, deg                80.3    92.3    81.1    80.6    71.1    71.3        at least 60
+R_ser x C_int, ns (4)            13.8    16.9    18.5    10.3    11.3                10 to 20
 ================================ ======= ======= ======= ======= ======= =========== ===============
 
 (1) Largest abs(out - source) while the source ramps from 0.3 to 2.7 V in
@@ -146,8 +146,18 @@ Figure                                               Extracted  Schematic   Limi
 ==================================================== ========== =========== ===============
 Supply current, idle, uA                             218        216         at most 400
 Offset, sigma of 30 mismatch samples, mV             2.32       2.40        at most 3 (stretch)
-THD with mismatch, worst of 5 samples, dB            -95.5      -97.2       at most -70
+THD with mismatch, worst of 5 samples, dB            -95.6      -97.2       at most -70
 ==================================================== ========== =========== ===============
+
+Mismatch is also run at the slow corners, in rows of the project's own. The
+figures are listed below, extracted core.
+
+==================================================== ========== ========== ===============
+Figure                                               ss_cold    ss_hot     Limit
+==================================================== ========== ========== ===============
+Offset, sigma of 30 mismatch samples, mV             2.37       2.30       at most 3
+THD with mismatch, worst of 5 samples, dB            -90.9      -85.7      at most -70
+==================================================== ========== ========== ===============
 
 The follower's systematic offset is 12 to 68 uV and its gain 0.99994 to
 0.99999 over the corners (section 6.2), so the ramp error is set by the lag of
@@ -164,7 +174,7 @@ the input network and the loop rather than by a static error.
 
 With VDD ramped from 0 V to the corner's supply in 1 us and in 10 us, and the
 pad held at 0.3 or 2.7 V through 10 kohm, the output settles to within
-0.254 mV of the source, no SCR carries more than 0.60 uA, and the supply
+0.253 mV of the source, no SCR carries more than 0.60 uA, and the supply
 current returns to idle. These are rows of the project's own in the same run.
 
 4 ESD and latch-up
@@ -183,14 +193,14 @@ after 10 ns (late), at each corner.
 ================ ======= ======= ======= ======= ======= =========== ==============
 Figure, V        tt      ss_cold ss_hot  ff_cold ff_hot  Schematic   Limit
 ================ ======= ======= ======= ======= ======= =========== ==============
-PS peak          4.70    4.92    4.29    4.92    4.42    4.93        at most 12
-PS late          4.70    4.92    4.29    4.92    4.42    4.93        at most 7
+PS peak          4.70    4.92    4.30    4.92    4.43    4.93        at most 12
+PS late          4.70    4.92    4.30    4.92    4.43    4.93        at most 7
 NS peak          0.61    0.68    0.49    0.68    0.50    0.68        at most 12
 NS late          0.61    0.68    0.49    0.68    0.50    0.68        at most 7
 PD peak          0.92    1.00    0.72    1.01    0.73    1.01        at most 12
 PD late          0.92    1.00    0.72    1.01    0.73    1.01        at most 7
-ND peak          5.13    5.65    4.41    5.97    4.74    6.06        at most 12
-ND late          5.07    5.65    4.41    5.83    4.74    5.86        at most 7
+ND peak          5.13    5.66    4.41    5.97    4.73    6.06        at most 12
+ND late          5.07    5.66    4.41    5.82    4.73    5.86        at most 7
 ================ ======= ======= ======= ======= ======= =========== ==============
 
 The same benches report, without a limit, the largest late voltage across any
@@ -200,13 +210,13 @@ between the rails after 10 ns (rails late).
 ================ ======= ======= ======= ======= =======
 Figure, V        tt      ss_cold ss_hot  ff_cold ff_hot
 ================ ======= ======= ======= ======= =======
-PS all late      4.70    4.92    4.29    4.92    4.42
+PS all late      4.70    4.92    4.30    4.92    4.43
 PS rails late    4.09    4.16    4.06    4.16    4.06
 NS all late      0.61    0.68    0.49    0.68    0.50
 NS rails late    0.00    0.00    0.00    0.00    0.00
 PD all late      0.92    1.00    0.72    1.01    0.73
 PD rails late    0.00    0.00    0.00    0.00    0.00
-ND all late      5.07    5.65    4.41    5.83    4.74
+ND all late      5.07    5.66    4.41    5.82    4.73
 ND rails late    5.10    5.08    3.96    5.83    4.62
 ================ ======= ======= ======= ======= =======
 
@@ -262,7 +272,7 @@ the pad current is at most 0.0012 uA against the specification's 1 uA. The
 bench also starts each SCR, and both in series, in the on state at -40 C and
 125 C with a 10 mA kick of at least 3.5 mA peak anode current. Every one has
 turned off 10 us later, with pad current at most 0.0012 uA and supply current
-at most 6e-8 uA above idle.
+at most 7e-8 uA above idle.
 
 4.4 SCR model assumptions
 -------------------------
@@ -353,30 +363,99 @@ a low-impedance source therefore needs a source resistance of 5 kohm or more.
 5 Layout
 ========
 
+5.1 Figures
+-----------
+
 input_core is drawn by layout/input_core.tcl from the PDK's device
 generators and signed off on its own (signoff/input_core.toml, commit
-9434d7b, SIGNOFF PASS). Its figures are listed below.
+5fc1d50, SIGNOFF PASS). Its figures are listed below.
 
 ============================================= ====================================
 Figure                                        Value
 ============================================= ====================================
-Area                                          15774 um2
-Extracted wiring capacitance                  704 fF
+Area, 185.93 x 91.0 um                        16920 um2
+Extracted wiring capacitance                  507 fF
 DRC, KLayout deck and Magic                   no violation
-LVS against the schematic                     match, 13 devices, 6 ports
-THD of the core alone, 10 pF, worst corner    -85.7 dB at ss_hot (limit -70 dB)
+LVS against the schematic                     match, 6 ports
+R_ser, drawn and in the schematic             41.84 kohm at tt
+THD of the core alone, 10 pF, worst corner    -85.9 dB at ss_hot (limit -70 dB)
 ============================================= ====================================
 
 The input pair is one 20-finger device in its own n-well, tied to the tail,
 with its fingers in two-finger groups A B B A A B B A between dummies. The
 NMOS mirror is interdigitated D O O D between dummies. R_ser is eight
-res_high_po strips of 1.41 x 21.5 um in series, and Cc is three MIM units of
-30 x 26.68 um. Magic extracts the 11 V clamp diodes without the rs_int=0 of
-the schematic, so layout/extracted.tcl sets it on the extracted netlist, with
-perim=0 on D_dn as in the schematic (doc/failures.rst, 1.1 and 1.2).
+res_high_po strips of 1.41 x 21.5 um in series, and the schematic carries the
+same eight strips, because each joint adds an end contact of 0.28 kohm that
+one long strip would not have. Cc is three MIM units of 30 x 26.68 um.
+
+The simulated netlist is written from Magic's extraction by
+layout/extracted.tcl. Magic extracts the 11 V clamp diodes without the
+rs_int=0 of the schematic, so it is set on the extracted netlist, with
+perim=0 on D_dn as in the schematic (doc/failures.rst, 1.1 and 1.2). Magic
+also counts the metal3-to-metal4 overlap inside each MIM unit as wiring
+between its plates, which the top plate shields on silicon. A lone kit unit
+of each size is extracted with the same settings, and its plate
+capacitance, 70.3 fF for a 30 x 26.68 um unit and 10.4 fF for C_f, is taken
+off each unit (doc/failures.rst, 1.22). The wiring figure above is after that
+correction, and Magic reports 729 fF before it.
 
 .. image:: input_core_layout.png
    :alt: layout of input_core
+
+5.2 Ports
+---------
+
+Every port is on the cell boundary, so that the pad ring can reach it. The
+table gives their places in the cell's coordinates, in um.
+
+====== ============ ======== =============================================
+Port   Edge         Layer    Place
+====== ============ ======== =============================================
+pad    left         metal3   x = -40, y = 67.25, 0.8 um wide
+vbp    top          metal3   x = 54, y = 85.5, 0.8 um wide
+fb     top          metal3   x = 58, y = 85.5, 0.8 um wide
+out    top          metal3   x = 62, y = 85.5, 0.8 um wide
+vdd    top strap    metal4   y = 83.5 to 85.5, full width
+vss    bottom strap metal4   y = -5.5 to -3.5, full width
+====== ============ ======== =============================================
+
+fb and out are side by side because the level above joins them. The vbp, fb
+and out wires pass under the vdd strap to the edge. Each strap is joined to
+the rails below it at two places by 3 x 3 arrays of via2 and via3.
+
+5.3 Protection-path currents
+----------------------------
+
+Every via on the protection path is an array of 2 x 2 cuts: the via1 and
+via2 at each end of R_ser, the via1 and via2 on the anode of D_up and the
+cathode of D_dn, the via1 of their ring ties to vdd and vss, the via3 and
+via2 on the plates of C_f, and the via2 from in_int to the input pair's
+gates. The pad pin is the metal3 wire itself. The four HBM benches print the
+peak current of each path over the 5 us run, and the table gives the largest
+over the four modes and five corners with the mode and corner. The kit's
+ratings are DC averages at a junction temperature of 90 C, from the
+technology LEF of the PDK's sky130_fd_sc_hd library: 0.29 mA a cut for via1,
+0.48 mA for via2 and via3, 2.8 mA/um for metal1 and metal2 and 6.8 mA/um for
+metal3 and metal4. The kit gives no pulse rating.
+
+================================== ================ ============================= ===============
+Path                               Vias (cuts)      Peak current, mA              DC rating, mA
+================================== ================ ============================= ===============
+Pad pin and pad end of R_ser       via2 4, via1 4   3.92 (ND, ss_cold)            1.16 (via1)
+Pad end of R_ser, resistive part   via2 4, via1 4   0.90 (PS, ff_cold)            1.16 (via1)
+in_int end of R_ser                via1 4, via2 4   0.23 (PS, ff_cold)            1.16 (via1)
+D_up and its n-well tie to vdd     via1 4, via2 4   0.89 (PD, ss_hot)             1.16 (via1)
+D_dn and its ring tie to vss       via1 4, via2 4   0.042 (PD, ss_hot)            1.16 (via1)
+C_f                                via3 4, via2 4   0.63 (PD, ss_hot)             1.92 (via2, via3)
+================================== ================ ============================= ===============
+
+The peak at the pad end of R_ser comes from the substrate capacitance of the
+first strip (1.8 fF at tt) as the pad falls when an SCR snaps back. A rerun of
+the ss_cold hbm_nd deck of the same run with one measure added holds it
+above 1.16 mA for 1.3 ps in all. The resistive current of the strip stays
+under the rating at every corner. The wires on these paths are 0.8 um of
+metal3 or metal4 (5.4 mA), and the ring ties 0.8 um of metal1 or 0.7 um of
+metal2 (2.2 and 2.0 mA), so no wire is loaded beyond its rating.
 
 6 Real-number model
 ===================
@@ -432,12 +511,12 @@ offset_v at 1.5 V, uV                     12.5       39.1       68.3       12.2 
 gain                                      0.999987   0.999969   0.999936   0.999990   0.999978
 out_low_v, mV                             30.0       20.5       58.6       19.6       57.6
 common_mode_drop_v, V                     0.47       0.73       0.33       0.65       0.28
-loop_unity_hz, MHz                        9.15       10.44      6.67       12.51      8.25
-loop_margin_deg                           81.5       93.4       82.1       82.0       72.4
+loop_unity_hz, MHz                        9.44       10.72      6.86       12.94      8.54
+loop_margin_deg                           80.3       92.3       81.1       80.6       71.1
 r_series_ohm, kohm                        41.8       45.9       50.0       35.0       38.1
 c_pad_f, pF                               0.224      0.247      0.255      0.193      0.199
-c_int_f, pF                               0.341      0.378      0.381      0.305      0.307
-leak_floor_a, pA                          26.9       29.8       29.8       22.5       22.5
+c_int_f, pF                               0.331      0.368      0.370      0.295      0.297
+leak_floor_a, pA                          25.9       28.9       28.9       21.4       21.4
 leak_floor_s, pA/V                        39.9       40.1       40.1       39.8       39.8
 leak_hot_a (125 C), pA                    -676       -435       -435       -1113      -1113
 leak_hot_s (125 C), pA/V                  63.2       34.5       34.5       122        122
@@ -469,15 +548,16 @@ and 0.1 %.
 
 The table gives, for each corner, the largest difference between the model's
 output and the transistors' on the 0.3 to 2.7 V ramp through 10 kohm into
-10 pF (row model_agreement, sign-off run of commit 9434d7b, input_core
+10 pF (row model_agreement, sign-off run of commit 5fc1d50, input_core
 extracted), and the speed of the model against the transistors on the same
-ramp (runs/model_speed.txt, `make model-speed`, commit c99315f, whose
-circuits and model are those of 9434d7b).
+ramp (runs/model_speed.txt, `make model-speed`, commit c99315f). The speed
+record was made on an earlier extraction of the core, which still counted
+the plate overlap of the MIM units as wiring and had single vias.
 
 ========================================= ======= ======= ======= ======= =======
 Figure                                    tt      ss_cold ss_hot  ff_cold ff_hot
 ========================================= ======= ======= ======= ======= =======
-Model against transistors, mV (max 1)     0.041   0.046   0.115   0.030   0.066
+Model against transistors, mV (max 1)     0.041   0.046   0.115   0.029   0.066
 Model run, s (vvp, 100 ns step)           0.127   0.170   0.124   0.163   0.153
 Transistor run, s (ngspice)               0.628   0.566   0.589   0.693   0.576
 Speed ratio, transistors over model       4.9     3.3     4.8     4.3     3.8
@@ -497,8 +577,8 @@ conduction or many inputs, where the transistor netlist slows down.
   diode, because the sign-off flow cannot call the kit's n-well diode
   (signoff/pending, scr_well_diode). The input pair's own n-well has no well
   diode in the extracted netlist for the same reason.
-- Offset mismatch is given as a sigma at tt from 30 samples. The model holds
-  the systematic offset only.
+- Offset mismatch is given as a sigma from 30 samples at tt, ss_cold and
+  ss_hot. The model holds the systematic offset only.
 - The model has ideal rails, so it does not show an HBM event with floating
   rails or a rail that moves. It has no slew-rate limit, and it fires scr_up
   at its DC trigger only, not at the lower trigger that a fast edge gives

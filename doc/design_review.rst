@@ -12,7 +12,10 @@ below is a failing case worked through the plan, with the fix that the design
 now carries and the bench or test that exercises it. Findings 14 and 15 come
 from a second review of the plan and were checked by simulation during the
 first design. Findings 16 to 22 come from a review of the first design on its
-schematic (section 3). No limit of the specification was eased by any fix.
+schematic (section 3), and findings 26 to 32 from a review of the signed-off
+design on its extracted core (section 4). Findings 23 to 25 concern operation
+on a powered chip and are not in these tables yet. No limit of the
+specification was eased by any fix.
 
 The table lists every finding.
 
@@ -263,3 +266,84 @@ that now covers it.
        the 11 V diodes, res_high_po and the MIM capacitors. The sensitivity
        run sets 3.2 to 7.1 mA by corner.
      - README
+
+===================================
+4 Review of the signed-off design
+===================================
+
+The signed-off design was reviewed on its extracted core, its layout and its
+documents. Figures after a fix come from the sign-off run of commit 5fc1d50,
+with input_core extracted. The table lists each case with its fix and the run
+or check that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Bench or check
+   * - 26
+     - R_ser was drawn as eight 21.5 um strips, 41.84 kohm at tt, while the
+       schematic had one 172 um strip of 39.89 kohm. Each joint adds an end
+       contact, and LVS adds the lengths, so it could not see the
+       difference. R_ser x C_int read 19.0 ns at ss_hot against 20 ns.
+     - medium
+     - The schematic has the eight strips that are drawn. With the
+       extraction of finding 28, R_ser x C_int is 10.3 ns (ff_cold) to
+       18.5 ns (ss_hot).
+     - LVS of input_core, rows int_time_constant_min and
+       int_time_constant_max (model bench)
+   * - 27
+     - Every via on the protection path was a single cut (pad pin, both ends
+       of R_ser, both clamp diodes and their ring ties), so one open cut
+       removed a clamp or opened the input.
+     - medium
+     - Arrays of 2 x 2 cuts at each of them, at the other in_int vias and at
+       the C_f and guard-ring ties. The HBM benches print the peak current of
+       each path, which the datasheet (section 5.3) sets against the kit's
+       via and metal ratings.
+     - hbm_ps, hbm_ns, hbm_pd, hbm_nd; DRC and LVS of input_core
+   * - 28
+     - Magic counted the metal3-to-metal4 overlap of each MIM unit as
+       wiring between its plates, 221 of the 704 fF reported, so Cc was
+       simulated 4 % large and the unity-gain frequency read about 3 % low.
+     - medium
+     - layout/mim_units.tcl extracts a lone kit unit of each size, and
+       layout/extracted.tcl takes its plate capacitance off each unit. Wiring
+       is 507 fF with the via arrays and straps, and the loop gives 6.86 to
+       12.94 MHz and 71.1 to 92.3 deg.
+     - tests/test_extracted.tcl (make unit), rows ugb and phase_margin
+   * - 29
+     - The comments on perim=0 put the dropped sidewall of the 11 V diodes
+       below 1e-20 F. The kit takes perim in um, so it is 1.4 fF and 5.8 pA at
+       125 C for D_dn.
+     - low
+     - Every such comment gives the computed size (ip/input_core.spice,
+       ip/scr_down.spice, ip/scr_up.spice, layout/extracted.tcl, failure
+       note 1.2).
+     - none needed
+   * - 30
+     - Only pad was on the edge of input_core. vdd, vss and vbp were small
+       squares inside, and vbp could be reached only from metal4.
+     - low
+     - pad is on the left edge and vbp, fb and out on the top edge, all on
+       metal3. vdd and vss are metal4 straps along the top and bottom edges.
+     - LVS of input_core (ports), doc/input_core_layout.png
+   * - 31
+     - The README no longer opened with the block diagram and the table of
+       results.
+     - low
+     - Restored, with the worst corner of every row of the specification
+       and the run that made it.
+     - README
+   * - 32
+     - Offset and THD with mismatch were run at tt only, while the
+       specification's corners come with mismatch.
+     - medium
+     - Rows of the project's own at ss_cold and ss_hot: offset sigma of 30
+       samples at most 3 mV (2.37 mV at ss_cold) and THD of every one of 5
+       samples at most -70 dB (-85.7 dB at ss_hot).
+     - offset and thd (rows offset_sigma_slow, thd_mismatch_slow)

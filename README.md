@@ -10,7 +10,23 @@ two-stage Miller-compensated follower with a g5v0d10v5 PMOS input pair drives
 the sampling capacitor. The devices are all taken from the SKY130 PDK, apart
 from the pnpn core of each SCR, which is a Verilog-A compact model.
 
-## 1 Design files
+## 1 Block diagram
+
+```
+                 VDD ─────────┬───────────────┬──────────────┐
+                              │               │              │
+                          ┌───┴───┐        D_up (kit)    ┌───┴──────┐
+                          │scr_up │           │          │ follower │
+   PAD ──┬────────────────┤ A→K   │   R_ser   │          │  +  out ├──┬── OUT ── 10 pF (ADC)
+         │                └───────┘──/\/\/──── IN_INT ───┤  -       │  │
+         │                          (res_high_po)  │  C_f  └──┬──┬────┘  │
+     ┌───┴────┐                                D_dn (kit)     │  └─ fb ─┘
+     │scr_down│                                   │          vbp
+     │ A→K    │                                   │           │
+     └───┬────┘                                   │     ┌─────┴──────┐
+         │                                        │     │bias_mirror │── IBIAS (10 uA in)
+ VSS ────┴────────────────────────────────────────┴─────┴────────────┘
+```
 
 The blocks are placed in the files below.
 
@@ -34,17 +50,79 @@ The table below lists the kit devices of each block.
 | high-value poly resistor | res_high_po (1.41 um and 0.35 um wide) | R_ser, Rz, scr_up gate resistor |
 | MIM capacitor | cap_mim_m3_1 | C_f, Cc, scr_up gate coupling |
 
-## 2 Datasheet
+## 2 Results
 
-doc/datasheet.rst is the datasheet. It gives the block diagram and pins, the
-operating conditions, the electrical characteristics at every corner, ESD and
-latch-up with the requirements that the pad ring must meet, the layout, the
-real-number model with its parameters, agreement and speed, and the
-limitations. Each figure names the sign-off run that made it and whether it
-comes from the schematic, the extracted core or the model. Its plots are
-made by `make plots` (scripts/plots.tcl, record in runs/plots.txt).
+The figures come from `signoff run` on signoff/delta_guard.toml and
+signoff/input_core.toml at commit 5fc1d50, where both end in SIGNOFF PASS.
+input_core is simulated from its extracted layout, and the SCRs and
+bias_mirror from their schematics (signoff prints such rows as "met on the
+schematic", because the SCRs stay schematic as specified). Each figure is the
+worst of the five corners: tt (5.0 V, 27 C), ss_cold (4.5 V, -40 C), ss_hot
+(4.5 V, 125 C), ff_cold (5.5 V, -40 C) and ff_hot (5.5 V, 125 C), with res
+and cap high at ss and low at ff. The table gives every row of the
+specification.
 
-## 3 Range crossings
+| Figure | Limit | Worst | At |
+|---|---|---|---|
+| Output error, 0.3 to 2.7 V ramp through 10 kohm, typical | at most 5 mV | 0.079 mV | tt |
+| Output error, 0.3 to 2.7 V ramp through 10 kohm | at most 5 mV | 0.253 mV | ss_hot |
+| THD, 10 kHz, 0.3 to 2.7 V through 10 kohm | at most -70 dB | -86.3 dB | ss_hot |
+| THD with mismatch, worst of 5 samples | at most -70 dB | -95.6 dB | tt |
+| THD (stretch) | at most -80 dB | -86.3 dB | ss_hot |
+| THD of the drawn core alone into 10 pF (input_core) | at most -70 dB | -85.9 dB | ss_hot |
+| Pad capacitance at 1.5 V | at most 1.2 pF | 0.622 pF | ss_hot |
+| Pad leakage at 125 C, pad 0 V to the supply | at most 20 nA | 2.17 nA | ff, 125 C |
+| Unity-gain bandwidth into 10 pF | at least 5 MHz | 6.86 MHz | ss_hot |
+| Phase margin into 10 pF | at least 60 deg | 71.1 deg | ff_hot |
+| Supply current, idle | at most 400 uA | 218 uA | tt |
+| Offset sigma, 30 samples (stretch) | at most 3 mV | 2.32 mV | tt |
+| Real-number model against transistors on the ramp | at most 1 mV | 0.115 mV | ss_hot |
+| Trigger voltage of scr_down and scr_up | at least 10.5 V | 10.82 V | ss_hot |
+| HBM PS gate oxide, peak | at most 12 V | 4.92 V | ff_cold |
+| HBM PS gate oxide after 10 ns | at most 7 V | 4.92 V | ff_cold |
+| HBM NS gate oxide, peak | at most 12 V | 0.68 V | ff_cold |
+| HBM NS gate oxide after 10 ns | at most 7 V | 0.68 V | ff_cold |
+| HBM PD gate oxide, peak | at most 12 V | 1.01 V | ff_cold |
+| HBM PD gate oxide after 10 ns | at most 7 V | 1.01 V | ff_cold |
+| HBM ND gate oxide, peak | at most 12 V | 5.97 V | ff_cold |
+| HBM ND gate oxide after 10 ns | at most 7 V | 5.82 V | ff_cold |
+| Pad current 10 us after 100 mA for 1 us, 5.5 V, 125 C | at most 1 uA | 0.0012 uA | ff_hot |
+
+The same run holds the rows of the project's own. The ones that bound the
+design most closely are listed below.
+
+| Figure | Limit | Worst | At |
+|---|---|---|---|
+| Offset sigma, 30 samples | at most 3 mV | 2.37 mV | ss_cold |
+| THD with mismatch, worst of 5 samples | at most -70 dB | -85.7 dB | ss_hot |
+| R_ser x C_int, from the model's block benches | 10 to 20 ns | 10.3 ns | ff_cold |
+| R_ser x C_int, from the model's block benches | 10 to 20 ns | 18.5 ns | ss_hot |
+| scr_up trigger on a 1.2 V/ns ramp | at most 7 V | 6.59 V | ff_cold |
+| Least pad source resistance that cannot hold a fired SCR, 5.5 V | at most 5 kohm | 3.27 kohm | ff_hot |
+| Every buffer transistor, HBM ND, after 10 ns | at most 7 V | 5.82 V | ff_cold |
+
+The drawn core is signed off by itself on the figures below.
+
+| Figure | Value |
+|---|---|
+| DRC, KLayout deck and Magic full rules | no violation |
+| LVS against ip/input_core.spice and ip/follower.spice | match |
+| Area (input_core.area_um2) | 16920 um2 |
+| Extracted wiring capacitance (input_core.wiring_fF) | 507 fF |
+| R_ser, eight strips of 1.41 x 21.5 um in layout and schematic | 41.84 kohm at tt |
+
+## 3 Datasheet
+
+doc/datasheet.rst is the datasheet. It gives the pins, the operating
+conditions, the electrical characteristics at every corner, ESD and latch-up
+with the requirements that the pad ring must meet, the layout with its ports
+and the currents of its protection paths, the real-number model with its
+parameters, agreement and speed, and the limitations. Each figure names the
+sign-off run that made it and whether it comes from the schematic, the
+extracted core or the model. Its plots are made by `make plots`
+(scripts/plots.tcl, record in runs/plots.txt).
+
+## 4 Range crossings
 
 `make crossings` runs the shortest bench of each block at six crossings of the
 specification's ranges and writes runs/crossings.txt (commit 83cc8b3, with
@@ -61,7 +139,7 @@ SCR trigger and least on-voltage, whose windows (10.5 to 11.5 V and 3.0 to
 | ss, res and cap low, 125 C, 4.5 V | THD (stretch row) | -87.0 dB | at most -80 dB |
 | ss, res and cap low, -40 C, 4.5 V | HBM ND gate oxide after 10 ns | 6.17 V | at most 7 V (12 % margin) |
 
-## 4 Build and sign-off
+## 5 Build and sign-off
 
 The two commands below are run from the project root. `make` compiles the SCR
 core to build/osdi/scr.osdi with OpenVAF, draws build/gds/input_core.gds with
@@ -92,7 +170,7 @@ under runs/ from a copy of the committed sources: `make crossings`,
 `make ballast-window`, `make hbm-sensitivity`, `make model-speed`,
 `make pad-edges` and `make plots`.
 
-## 5 Documents
+## 6 Documents
 
 The design review table is in doc/design_review.rst, and each design failure
 met during development is recorded in doc/failures.rst with its cause and fix.
