@@ -144,7 +144,9 @@ SCR trigger and least on-voltage, whose windows (10.5 to 11.5 V and 3.0 to
 The two commands below are run from the project root. `make` compiles the SCR
 core to build/osdi/scr.osdi with OpenVAF, draws build/gds/input_core.gds with
 Magic, extracts it with `signoff extract` and writes the simulated netlist
-build/extracted/input_core_sim.spice. `make test` runs the unit tests of the
+build/extracted/input_core_sim.spice, in which layout/extracted.tcl takes off
+the plate overlap of each MIM unit that Magic counts as wiring (measured by
+layout/mim_units.tcl on a lone unit of each size). `make test` runs the unit tests of the
 project's own measurements, the self-checking Icarus testbench of the
 real-number model (tests/model_tb.sv), and then `signoff run` on every
 configuration in signoff/ (delta_guard.toml for the whole input,
