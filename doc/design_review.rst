@@ -154,9 +154,9 @@ The table lists every finding.
      - See section 2.
      - scr_down_iv, scr_up_iv (holding_v), recovery (both SCRs started on)
 
-=============================
+==============================
 2 Fixes from the second review
-=============================
+==============================
 
 Finding 14 held on the schematic. At tt the PS discharge charged the 1 nF
 through the forward diode of scr_up to 7.4 V at 10 ns and 9.8 V when scr_down
