@@ -324,6 +324,19 @@ proc extracted::wiring {netlist} {
 
 # ---------------------------------------------------------------- schematic names
 
+# The one index in FOUND; with none, NONE is the error, and with several,
+# MANY followed by their names.
+proc extracted::only {elements found none many} {
+    if {![llength $found]} {
+        error $none
+    }
+    if {[llength $found] > 1} {
+        set names [lmap index $found {dict get [lindex $elements $index] name}]
+        error "$many [join $names {, }]"
+    }
+    return [lindex $found 0]
+}
+
 # Index of the one device of MODEL on NETS (in that order, or either order
 # with BOTH), named FOR in errors.
 proc extracted::find_one {elements model nets for {both 0}} {
@@ -338,14 +351,8 @@ proc extracted::find_one {elements model nets for {both 0}} {
         }
         incr index
     }
-    if {![llength $found]} {
-        error "no $model on [join $nets { and }] for $for"
-    }
-    if {[llength $found] > 1} {
-        set names [lmap index $found {dict get [lindex $elements $index] name}]
-        error "$for could be any of [join $names {, }]"
-    }
-    return [lindex $found 0]
+    return [only $elements $found "no $model on [join $nets { and }] for $for" \
+        "$for could be any of"]
 }
 
 # The res_high_po strips from pad to in_int, in order, whether each is drawn
@@ -366,14 +373,8 @@ proc extracted::series_chain {elements ports} {
             }
             incr index
         }
-        if {![llength $found]} {
-            error "the series resistor stops at $net"
-        }
-        if {[llength $found] > 1} {
-            set names [lmap index $found {dict get [lindex $elements $index] name}]
-            error "the series resistor forks at $net into [join $names {, }]"
-        }
-        set index [lindex $found 0]
+        set index [only $elements $found "the series resistor stops at $net" \
+            "the series resistor forks at $net into"]
         lassign [dict get [lindex $elements $index] nets] one two
         set next [expr {$one eq $net ? $two : $one}]
         if {$next eq $net} {
