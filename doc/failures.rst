@@ -232,3 +232,52 @@ Magic generate and extract a lone kit unit of each size with the sign-off
 settings, and layout/extracted.tcl takes that plate capacitance off the
 capacitance between each unit's two nets. It stops with an error where a unit
 has nothing to correct or a result would fall below zero.
+
+1.23 Powered guard of scr_up, p-well shunt alone
+------------------------------------------------
+
+A guard for the powered chip was tried on the schematic: a new block gives a
+node (settled) that trails VDD through 2 Mohm of res_high_po and 2.5 pF of
+MIM, an inverter of it turns on an NMOS from the isolated p-well of scr_up to
+the pad only while the supply is steady, and the same node drives an NMOS that
+clamps the trigger gate to the pad. The coupling MIM stays on VDD. With the
+pad driven from VDD to 0 V through 50 ohm in 0.1 ns at tt, the p-well was held
+within 0.47 V of the pad, but the blocking junction's displacement current
+then flowed through the 500 ohm n-well resistor instead and took the n-well
+0.74 V below VDD. The pnp fired and scr_up latched at 29 mA. A 4 um driver of
+the shunt gate also let that gate follow the pad down, so the shunt saw only
+1.2 V of gate drive. The design does not carry this guard yet.
+
+1.24 Powered guard of scr_up, gate clamp
+----------------------------------------
+
+With a PMOS from VDD to the n-well of scr_up added, gated by the same node,
+both emitters stayed off: on the 0.1 ns fall from VDD through 50 ohm the
+largest core emitter current was 0.13 mA at ss_hot and under 0.12 mA at the
+other four corners, with a 100 um p-well shunt and a 40 um shunt driver. The
+20 um NMOS that clamped the trigger gate to the pad then turned out to be
+unnecessary, and it raised the unpowered ramp trigger at ff_cold from 6.59 V
+to 6.92 V (limit 7 V) through its drain junction on the gate. Without the
+clamp the ramp trigger read 6.61 V at ff_cold, and the DC trigger, holding
+voltage and holding current moved by at most 13 mV and 0.01 mA at the five
+corners. A 40 um p-well shunt let ss_hot latch at 14.8 mA, and a driver for
+the inverse of settled of 1 um by 4 um left it 0.98 V behind the anode on the
+1.2 V/ns ramp at ff_cold. A 10 um driver brings that to 0.23 V.
+
+1.25 Powered guard of scr_up, stalled transients and started-on rows
+--------------------------------------------------------------------
+
+The hot-plug deck with all its cases stops with "timestep too small" 50 to 80
+ps into the 0.1 ns rise from 0 V to VDD through 50 ohm, at tt, ss_cold, ss_hot
+and ff_cold, while scr_down fires and the powered p-well shunt conducts from
+the pad into the p-well. Removing that shunt, or a shunt driver of 10 um in
+place of 40 um, lets the run through to 2 ns past the edge at tt. An 80 um
+shunt stalls even with that case alone, and 40, 60 and 100 um do not, so the
+outcome turns on the step sequence as much as on the device. Neither Gear
+order 2, trapezoidal integration, reltol=1e-3, a lower trtol, 5 ps breakpoints
+nor a tap resistance in series with the shunt removed it. The recovery bench
+also no longer starts scr_up on a powered chip: its 5 and 10 mA kicks into the
+p-well peak at 0.01 to 3.9 mA of anode current at tt against the 2.5 mA that
+shows the SCR was on (5.5 V, -40 C and 125 C). With kicks of 50 and 150 mA at
+tt (5 V, 27 C), three of the eight cases still stay under 2.5 mA. Both must be
+solved before the guard goes into the design.

@@ -41,6 +41,10 @@ module scr_core(a, nw, pb, k);
 
     parameter real gmin   = 1e-12   from [0:inf);
 
+    // ------------------------------------------------------------ operating point
+    (*desc="anode-side emitter injection current", units="A"*)    real i_anode;
+    (*desc="cathode-side emitter injection current", units="A"*)  real i_cathode;
+
     real vt, tdelta, tratio, bvt, bvmt, isp, isn, alphap, alphan;
     real iep, ien, vj, vjp, x, xmax, z, xs, mult, ibr;
     real veb, vbe, vcritp, vcritn, vcritj;
@@ -74,6 +78,8 @@ module scr_core(a, nw, pb, k);
         // ---------------------------------------------------- emitter injection
         iep = isp * (limexp(veb / vt) - 1.0);
         ien = isn * (limexp(vbe / vt) - 1.0);
+        i_anode   = iep;
+        i_cathode = ien;
 
         // ---------------------------------------------------- multiplication
         // Miller law held below mmax by a smooth minimum, so M stays finite
