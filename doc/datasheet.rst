@@ -347,20 +347,20 @@ Edge            Rise time    Source        Corner      Result
 -50 V           1 ns         50 ohm        ff_hot      scr_up fires and holds 32 mA
 =============== ============ ============= =========== ===============================
 
-No edge from 1.5 V to +16 V or less, or to -12 V or more, fires either SCR
-at the rise times and source resistances run, and nothing fires through
-10 kohm. Edges that start at VDD or at 0 V, and edges faster than 1 ns, were
-not run, and section 7 gives the latch that such an edge can cause. With the
-supply up, the rail diodes hold the pad between about VSS - 1.2 V and VDD + 5.4 V, so
-VDD minus the pad never reaches the 10.9 V trigger of scr_up. The SCRs that
-fire are set off by the displacement current of a 1 ns edge, or, for
-scr_down, by the 1 A that a 50 V source through 50 ohm forces through the
-forward diode of scr_up. At tt the slower 50 V edges hold scr_down in
-breakdown near 1 mA at 10.85 V without snapping back. A fired scr_down always
-turns off, because 2.7 V is below its least on-voltage. The fired scr_up holds
-after the return to 0.3 V through 50 ohm, as section 4.3 predicts for any
-source below 3.27 kohm. A pad that can see edges below -30 V within 1 ns from
-a low-impedance source therefore needs a source resistance of 5 kohm or more.
+No edge from 1.5 V to +16 V or less, or to -12 V or more, fires either SCR at
+the rise times and source resistances run, and nothing fires through 10 kohm.
+Edges that start at VDD or at 0 V, and edges faster than 1 ns, were not run,
+and section 7 gives the latch that such an edge can cause. With the supply up,
+the rail diodes hold the pad between about VSS - 1.2 V and VDD + 5.4 V, so VDD
+minus the pad never reaches the 10.9 V trigger of scr_up. The SCRs that fire
+are set off by the displacement current of a 1 ns edge, or, for scr_down, by
+the 1 A that a 50 V source through 50 ohm forces through the forward diode of
+scr_up. At tt the slower 50 V edges hold scr_down in breakdown near 1 mA at
+10.85 V without snapping back. A fired scr_down always turns off, because 2.7
+V is below its least on-voltage. The fired scr_up holds after the return to
+0.3 V through 50 ohm, as section 4.3 predicts for any source below 3.27 kohm.
+A pad that can see edges below -30 V within 1 ns from a low-impedance source
+therefore needs a source resistance of 5 kohm or more.
 
 5 Layout
 ========
@@ -588,10 +588,10 @@ conduction or many inputs, where the transistor netlist slows down.
 - A fast negative pad edge (-50 V in 1 ns through 50 ohm, section 4.6) can
   latch scr_up on a powered chip at ff_hot. A pad source of 5 kohm or more
   cannot hold it.
-- A powered pad that falls from VDD to 0 V in about 1 ns through 50 ohm to
-  1 kohm lifts the trigger gate of scr_up through its coupling MIM and can fire
-  and latch it. This comes from the design review of the signed-off design
-  (findings 23 to 25, still open), not from a bench of this project,
-  and the design carries no supply-gated guard against it yet. A pad source
-  of 5 kohm or more cannot hold a fired SCR.
+- A powered pad that falls from VDD to 0 V in 1 ns lifts the trigger gate of
+  scr_up through its coupling MIM and can fire and latch it: through 50 ohm at
+  tt, ss_cold and ff_hot, and through 1 kohm at ff_hot. This comes from the
+  design review of the signed-off design (findings 23 to 25, still open), not
+  from a bench of this project, and the design carries no supply-gated guard
+  against it yet. A pad source of 5 kohm or more cannot hold a fired SCR.
 - Antenna and density rules were not run on input_core.

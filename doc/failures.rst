@@ -237,16 +237,16 @@ has nothing to correct or a result would fall below zero.
 ------------------------------------------------
 
 A guard for the powered chip was tried on the schematic: a new block gives a
-node (settled) that trails VDD through 2 Mohm of res_high_po and 2.5 pF of
-MIM, an inverter of it turns on an NMOS from the isolated p-well of scr_up to
-the pad only while the supply is steady, and the same node drives an NMOS that
-clamps the trigger gate to the pad. The coupling MIM stays on VDD. With the
-pad driven from VDD to 0 V through 50 ohm in 0.1 ns at tt, the p-well was held
-within 0.47 V of the pad, but the blocking junction's displacement current
-then flowed through the 500 ohm n-well resistor instead and took the n-well
-0.74 V below VDD. The pnp fired and scr_up latched at 29 mA. A 4 um driver of
-the shunt gate also let that gate follow the pad down, so the shunt saw only
-1.2 V of gate drive. The design does not carry this guard yet.
+node (settled) that trails VDD through 2200 um of 0.35 um res_high_po and a 35
+x 35 um MIM, an inverter of it turns on an NMOS from the isolated p-well of
+scr_up to the pad only while the supply is steady, and the same node drives an
+NMOS that clamps the trigger gate to the pad. The coupling MIM stays on VDD.
+With the pad driven from VDD to 0 V through 50 ohm in 0.1 ns at tt, the p-well
+was held within 0.47 V of the pad, but the blocking junction's displacement
+current then flowed through the 500 ohm n-well resistor instead and took the
+n-well 0.74 V below VDD. The pnp fired and scr_up latched at 29 mA. A 4 um
+driver of the shunt gate also let that gate follow the pad down, so the shunt
+saw only 1.2 V of gate drive. The design does not carry this guard yet.
 
 1.24 Powered guard of scr_up, gate clamp
 ----------------------------------------
