@@ -16,7 +16,8 @@ rsrc     src    pad    10k
 * ---------------------------------------------------------------- blocks, wired as delta_guard
 * delta_guard joins fb to out inside, so its blocks are placed here one by one.
 xscr_down  pad 0                 scr_down
-xscr_up    vdd pad 0             scr_up
+xscr_up    vdd pad 0 settled_b unsettled  scr_up
+xsense     vdd 0 settled settled_b unsettled  supply_sense
 xcore      pad out fb vbp vdd 0  input_core
 xbias      ibias vbp vdd 0       bias_mirror
 

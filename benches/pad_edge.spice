@@ -11,13 +11,19 @@ pad edge: one source edge into the pad, powered, and whether an SCR fires and tu
 *            below VSS for scr_up, which then sees VDD minus the pad)
 * rise       time of the edge, and of the return, s
 * rsource    source resistance, ohm
-* The source sits at 1.5 V until 1 us, makes its edge, holds the amplitude
-* for 2 us and returns in the same time to the worst level of the input range
-* for turn-off: 2.7 V after a positive edge (scr_down sees the most) and 0.3 V
-* after a negative one (scr_up sees VDD - 0.3 V). The run goes on 11 us more.
-.param amplitude=12 rise=1n rsource=50
-.param start=1.5 t_edge=1u hold=2u
-.param back={amplitude > start ? 2.7 : 0.3}
+* rail       0: the edge of amplitude from 1.5 V; 1: a fall from VDD to 0 V;
+*            2: a rise from 0 V to VDD (amplitude is then not used)
+* With rail=0 the source sits at 1.5 V until 1 us, makes its edge, holds the
+* amplitude for 2 us and returns in the same time to the worst level of the
+* input range for turn-off: 2.7 V after a positive edge (scr_down sees the
+* most) and 0.3 V after a negative one (scr_up sees VDD - 0.3 V). A rail edge
+* starts on one rail, holds the other for 2 us and returns to the first, as a
+* pad driven from 0 V to VDD and back does. The run goes on 11 us more.
+.param amplitude=12 rise=1n rsource=50 rail=0
+.param t_edge=1u hold=2u
+.param start={rail == 1 ? vdd : (rail == 2 ? 0 : 1.5)}
+.param level={amplitude * (rail == 0) + vdd * (rail == 2)}
+.param back={rail == 1 ? vdd : (rail == 2 ? 0 : (amplitude > 1.5 ? 2.7 : 0.3))}
 .param t_back={t_edge + rise + hold}
 .param t_off={t_back + rise + 10u}
 .param t_stop={t_off + 1u}
@@ -34,8 +40,8 @@ vref     ref    0      {vdd}
 ibias    ref    ibias  10u
 
 * ---------------------------------------------------------------- source
-vsrc     src    0      pwl(0 {start} {t_edge} {start} {t_edge + rise} {amplitude}
-+                          {t_back} {amplitude} {t_back + rise} {back} {t_stop} {back})
+vsrc     src    0      pwl(0 {start} {t_edge} {start} {t_edge + rise} {level}
++                          {t_back} {level} {t_back + rise} {back} {t_stop} {back})
 rsrc     src    pad    {rsource}
 
 * ---------------------------------------------------------------- device

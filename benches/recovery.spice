@@ -12,8 +12,19 @@ recovery: pad current after 100 mA injection and after an SCR started on
 * cathode, while a pad current of the same length forward-biases that SCR.
 * Without the pad current a cold SCR kicked from a 0.3 V pad carries only tens
 * of microamperes, below its holding current, and is never on.
-.subckt rig params: level=0.3 inject=0 kick_down=0 kick_up=0 push=0
-vsupply  vdd 0  {vdd}
+* Once the supply has stood for some tens of microseconds, the guard of scr_up
+* holds both of its wells and no kick starts it. It can be on only after an
+* event in the time after power-up while settled still trails VDD, so every
+* case that starts scr_up powers the chip up (powerup=1: the supply stands at
+* 0 V until 1 us and ramps to VDD in 100 ns) and kicks it at 1.9 us, while
+* settled is still below the thresholds of both its inverses and the guard is
+* off. Those cases are judged against an idle copy with the same supply ramp.
+* The n+ source of the guard's p-well shunt lies in that p-well, so part of a
+* kick leaves through its junction to the pad; with the pad pushed up for
+* scr_down as well, 10 mA started scr_up to only 2.0 mA at ss_hot and -40 C,
+* so the cases that start both kick scr_up with 20 mA.
+.subckt rig params: level=0.3 inject=0 kick_down=0 kick_up=0 push=0 powerup=0
+vsupply  vdd 0  pwl(0 {(1 - powerup) * vdd} 1u {(1 - powerup) * vdd} 1.1u {vdd})
 vsource  source 0  {level}
 rsource  source pad  10k
 iref     vdd ibias  10u
@@ -32,12 +43,14 @@ xneg_low      rig  level=0.3  inject=-100m
 xneg_high     rig  level=2.7  inject=-100m
 xon_down_low  rig  level=0.3  kick_down=5m  push=10m
 xon_down_high rig  level=2.7  kick_down=5m  push=10m
-xon_up_low    rig  level=0.3  kick_up=5m    push=-10m
-xon_up_high   rig  level=2.7  kick_up=5m    push=-10m
-xon_both_low  rig  level=0.3  kick_down=10m kick_up=10m  push=10m
-xon_both_high rig  level=2.7  kick_down=10m kick_up=10m  push=10m
+xon_up_low    rig  level=0.3  kick_up=5m    push=-10m  powerup=1
+xon_up_high   rig  level=2.7  kick_up=5m    push=-10m  powerup=1
+xon_both_low  rig  level=0.3  kick_down=10m kick_up=20m  push=10m  powerup=1
+xon_both_high rig  level=2.7  kick_down=10m kick_up=20m  push=10m  powerup=1
 xidle_low     rig  level=0.3
 xidle_high    rig  level=2.7
+xidle_low_up  rig  level=0.3  powerup=1
+xidle_high_up rig  level=2.7  powerup=1
 
 * Gear integration, because the trapezoidal rule leaves a supply current that
 * alternates by tens of microamperes from step to step after the kicks.
@@ -82,10 +95,10 @@ meas tran on_both_high_ua  max both_high  from=12.01u to=32.01u
 * supply current above the idle copy at the same pad level
 let down_low_idd   = abs(i(v.xon_down_low.vsupply) - i(v.xidle_low.vsupply)) * 1e6
 let down_high_idd  = abs(i(v.xon_down_high.vsupply) - i(v.xidle_high.vsupply)) * 1e6
-let up_low_idd     = abs(i(v.xon_up_low.vsupply) - i(v.xidle_low.vsupply)) * 1e6
-let up_high_idd    = abs(i(v.xon_up_high.vsupply) - i(v.xidle_high.vsupply)) * 1e6
-let both_low_idd   = abs(i(v.xon_both_low.vsupply) - i(v.xidle_low.vsupply)) * 1e6
-let both_high_idd  = abs(i(v.xon_both_high.vsupply) - i(v.xidle_high.vsupply)) * 1e6
+let up_low_idd     = abs(i(v.xon_up_low.vsupply) - i(v.xidle_low_up.vsupply)) * 1e6
+let up_high_idd    = abs(i(v.xon_up_high.vsupply) - i(v.xidle_high_up.vsupply)) * 1e6
+let both_low_idd   = abs(i(v.xon_both_low.vsupply) - i(v.xidle_low_up.vsupply)) * 1e6
+let both_high_idd  = abs(i(v.xon_both_high.vsupply) - i(v.xidle_high_up.vsupply)) * 1e6
 meas tran on_down_low_idd_ua   max down_low_idd   from=12.01u to=32.01u
 meas tran on_down_high_idd_ua  max down_high_idd  from=12.01u to=32.01u
 meas tran on_up_low_idd_ua     max up_low_idd     from=12.01u to=32.01u

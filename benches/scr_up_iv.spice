@@ -7,14 +7,18 @@ scr_up_iv: forced-current I-V and ramp trigger of the VDD-to-pad SCR
 * ---------------------------------------------------------------- forced current
 * A forced current is stable on the S-shaped curve, so the current is stepped
 * in log-spaced plateaus and the voltage read at the end of each one.
+* settled_b and unsettled sit on the anode, as they do while settled lags the
+* supply during a discharge or a pulsed measurement of the device, so the
+* powered guard stays off.
 iforce   0      force   pwl(0 1n 1 1n)
 vsense   force  anode   0
-xiv      anode  0       0       scr_up
+xiv      anode  0       0       anode  anode  scr_up
 
 * ---------------------------------------------------------------- ramp
 vramp    rsrc    0       pwl(0 0 20n 24)
 rramp    rsrc    ranode  100
-xramp    ranode  0       0       scr_up
+xramp    ranode  0       0       settled_b  unsettled  scr_up
+xsense   ranode  0       settled settled_b  unsettled  supply_sense
 
 .control
 set num_threads=1

@@ -11,7 +11,7 @@
 * 1.5 V and 21 pA at 125 C (tt). The 140 um of the deep n-well would add 8.9 fF
 * at 5 V and 0.13 nA from VDD to VSS at 125 C.
 
-.subckt scr_up vdd pad vss
+.subckt scr_up vdd pad vss settled_b unsettled
 
 * ---------------------------------------------------------------- anode
 * p+ anode and n+ anode in the n-well ring on VDD, 30 um wide
@@ -54,8 +54,39 @@ xntrig   nw    gate  kn    pb    sky130_fd_pr__nfet_g5v0d10v5  w=40  l=1
 * Gate coupling. The MIM lifts the gate on a fast VDD-to-pad rise for about
 * 100 kohm times the gate and MIM capacitance (some 14 ns). At DC the gate sits
 * on the pad, so the DC trigger is that of scr_down.
-xrgate   gate  pad   vss   sky130_fd_pr__res_high_po  w=0.35  l=100    $ 100 kohm
+xrgate   gate  pad   pb    sky130_fd_pr__res_high_po  w=0.35  l=100    $ 100 kohm
 xcgate   vdd   gate  sky130_fd_pr__cap_mim_m3_1  w=3.4  l=3.4       $ 25 fF
+
+* ---------------------------------------------------------------- powered guard
+* Once the supply has stood for some microseconds (settled_b low), two shunts
+* hold the wells of the core: a fall of the pad from VDD pushes the
+* displacement current of the blocking junction through both well resistors,
+* and the coupling MIM lifts the trigger gate. While the chip is unpowered, or
+* settled still trails VDD, both are off and the trigger is that of the bare
+* SCR. The source junction of the p-well shunt lies in the p-well beside the
+* n+ cathode; it is counted here and not in the core.
+* p-well shunt from the p-well to the pad. 100 um keeps the npn off on a
+* 0.1 ns fall from VDD through 50 ohm at tt, ss_cold and ff_cold; 40 um let it
+* latch at ss_hot (failure notes 1.24 and 1.26).
+xrshunt  guard gshunt vss  sky130_fd_pr__res_high_po  w=1.41  l=0.5    $ 393 ohm
+xshunt   pb    gshunt pad  pb    sky130_fd_pr__nfet_g5v0d10v5  w=100 l=0.5
++        ad=50  as=50  pd=201 ps=201
+* The 393 ohm in the gate separates the shunt's gate from the drain of its
+* driver: a 0.1 ns rise of the pad lifts that gate 0.76 V above VDD at tt, and
+* without the resistor the transient stops there (failure note 1.26).
+* n-well shunt from VDD to the n-well, in the n-well ring of the core with its
+* drain on the well tap, so that no junction of its own lies between the well
+* and VDD. 40 um keeps the pnp off on the same fall at those corners.
+xnshunt  nw    settled_b vdd nw   sky130_fd_pr__pfet_g5v0d10v5  w=40  l=0.5
++        ad=20  as=20  pd=81  ps=81
+* Driver of the shunt gate: 40 um holds it near VDD while the pad falls.
+xguard_p guard settled_b vdd vdd  sky130_fd_pr__pfet_g5v0d10v5  w=40  l=0.5
++        ad=20  as=20  pd=81  ps=81
+* Pull-down of the shunt gate to the pad while unpowered (unsettled high), so
+* that an ND discharge or the unpowered ramp finds the shunt off. Its gate is
+* the early inverse of supply_sense, so it lets go before the driver takes hold.
+xguard_n guard unsettled pad pb   sky130_fd_pr__nfet_g5v0d10v5  w=2   l=2
++        ad=1   as=1   pd=5   ps=5
 
 * ---------------------------------------------------------------- cathode
 xdcath   pb    kn    sky130_fd_pr__diode_pw2nd_11v0  area=60  perim=0   rs_int=0  $ 2 x 30 um n+

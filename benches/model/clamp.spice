@@ -21,7 +21,7 @@ xbias    ibias vbp vdd 0        bias_mirror
 idown    down   0      0
 xdown    down   0      scr_down
 iup      0      up     0
-xup      0      up 0   scr_up
+xup      0      up 0 0 0 scr_up
 
 .control
 compose currents values 1e-6 1e-5 1e-1
