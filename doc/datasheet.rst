@@ -24,7 +24,12 @@ a PMOS mirror biases it from a 10 uA reference. Every device is a SKY130 PDK
 device, apart from the pnpn core of each SCR, which is a Verilog-A compact
 model. The core (R_ser, the secondary clamp and the follower) is drawn. The
 SCRs are left to the pad ring, which must meet the requirements of
-section 4.5.
+section 4.5. A small block, supply_sense, keeps a copy of VDD that trails it
+by about 5 us. Once the supply has stood for that long it turns on two
+shunts across the wells of scr_up, so that a fast fall of the powered pad
+from VDD cannot fire it (section 4.3); on an unpowered chip, and for some
+microseconds after power-up, the shunts are off and scr_up triggers as the
+ESD rows require.
 
 1.1 Block diagram
 -----------------
@@ -46,6 +51,9 @@ The figure shows the blocks and their nets.
      └───┬────┘                                   │     ┌─────┴──────┐
          │                                        │     │bias_mirror │── IBIAS (10 uA in)
  VSS ────┴────────────────────────────────────────┴─────┴────────────┘
+
+supply_sense sits between VDD and VSS; its outputs settled_b and unsettled
+gate the shunts of scr_up.
 
 1.2 Pins
 --------
@@ -270,9 +278,54 @@ The recovery bench injects +100 mA and -100 mA into the pad for 1 us at 5.5 V
 and 125 C, with the pad driven from 0.3 or 2.7 V through 10 kohm. 10 us later
 the pad current is at most 0.0012 uA against the specification's 1 uA. The
 bench also starts each SCR, and both in series, in the on state at -40 C and
-125 C with a 10 mA kick of at least 3.5 mA peak anode current. Every one has
-turned off 10 us later, with pad current at most 0.0012 uA and supply current
-at most 7e-8 uA above idle.
+125 C (tt, ss_hot and ff_hot). On a chip whose supply has stood for some
+microseconds the guard below keeps scr_up from being started at all, so the
+cases that start scr_up power the chip up 0.8 us before the kick, while the
+guard is still off. The kicks give peak anode currents of 2.65 mA (scr_up
+with scr_down, ss_hot, -40 C) to 57 mA, above the 2.5 mA that shows an SCR
+was on. Every one has turned off 10 us later, with pad current at most
+0.0052 uA and supply current at most 4.3e-6 uA above an idle copy with the
+same supply history.
+
+Powered guard of scr_up. On a powered chip a fast fall of the pad from VDD
+pushes the displacement current of scr_up's blocking junction through its
+well resistors, and its coupling MIM lifts its trigger gate above the pad.
+supply_sense therefore turns on, once the supply has stood for some
+microseconds, a 100 um NMOS from scr_up's p-well to the pad and a 40 um PMOS
+from VDD to its n-well; both are off on an unpowered chip. The hot_plug bench
+(rows of the project's own, every corner, schematic) idles the powered chip
+with its pad at 0 V, drives the pad source to VDD and back through the source
+resistance, and judges each SCR by the larger emitter current of its core.
+The cases are r50, r200 and r1k (50 ohm, 200 ohm and 1 kohm, 1 ns edges),
+r50_fast (50 ohm, 0.1 ns edges) and r50_fast_fall (50 ohm, 10 ns rise and
+0.1 ns fall). The figures below are from the sign-off run of commit 4b08670.
+
+================== ============================== ==================================
+Case               Largest core current           10 us after the last edge
+================== ============================== ==================================
+r50                0.00038 mA (scr_up, ss_hot)    at most 5e-8 uA above idle
+r200               0.00028 mA (scr_up, ss_hot)    at most 3.9e-7 uA above idle
+r1k                0.000074 mA (scr_up, ss_hot)   at most 2.8e-6 uA above idle
+r50_fast           scr_down fires on the rise at  at most 8.3e-8 uA above idle
+                   tt, ss_hot and ff_hot and
+                   holds 18 to 37 mA while the
+                   source is high; off after
+r50_fast_fall      nothing fires at tt, ss_cold   ss_hot 19689 uA, ff_hot 37911 uA;
+                   and ff_cold; scr_up fires and  under 3e-8 uA at the other three
+                   holds 15.1 mA (ss_hot) and     corners (open, section 7)
+                   32.3 mA (ff_hot)
+================== ============================== ==================================
+
+No SCR fires on a 1 ns edge through 50 ohm to 1 kohm at any corner (the
+rows allow 20 ns above 1 mA; no emitter reached 1 mA). The guard takes hold
+5.9 us (ff_cold) to 10.3 us (ss_hot) after a 100 ns supply step, counted
+where settled_b falls through 2 V (live_time bench, row guard_live_time);
+until then the coupling of scr_up is live, as on the design before the
+guard. The power-up rows were run with supply ramps of 1 us and 10 us, so 1 us
+is the least supply rise time run; faster ramps were not run. The greatest
+source resistance that can hold scr_up on the powered chip, whose shunts
+raise its holding current, was not measured; the 3.27 kohm above is that of
+the SCR with its shunts off.
 
 4.4 SCR model assumptions
 -------------------------
@@ -329,38 +382,42 @@ worst buffer transistor sees 7.01 to 7.05 V after 10 ns.
 --------------------------
 
 The pad-edge study (`make pad-edges`, scripts/pad_edges.tcl, record
-runs/pad_edges.txt, commit 0a09949, input_core extracted) drives the powered
-pad from 1.5 V with one edge to a level from +7 to +50 V or from -1 to
--50 V, with rise times from 1 ns to 1 us and source resistances from 50 ohm to
-10 kohm, at tt and ff_hot. The source holds the level for 2 us and then
-returns to 2.7 V after a positive edge or to 0.3 V after a negative one. An
-SCR counts as fired when it carries more than 1 mA with less than 7 V across
-it for 20 ns or more. The edges that fire an SCR are listed below.
+runs/pad_edges.txt, commit ec004b4, input_core extracted) drives the powered pad,
+at tt and ff_hot, with three kinds of edge: from 1.5 V to a level from +7 to
++50 V or from -1 to -50 V (rise times 1 ns to 1 us, 50 ohm to 10 kohm), with
+a return to 2.7 V after a positive edge or 0.3 V after a negative one; falls
+from VDD to 0 V and back; and rises from 0 V to VDD and back (1 ns and 10 ns
+through 50 ohm, 1 kohm and 10 kohm, and 0.1 ns through 50 ohm and 1 kohm).
+An SCR counts as fired when it carries more than 1 mA with less than 7 V
+across it for 20 ns or more. The edges that fire an SCR are listed below.
 
 =============== ============ ============= =========== ===============================
 Edge            Rise time    Source        Corner      Result
 =============== ============ ============= =========== ===============================
-+30 V           1 ns         50 ohm, 1 k   ff_hot      scr_down fires, turns off
++30 V           1 ns         50 ohm        ff_hot      scr_down fires, turns off
 +50 V           1 ns         50 ohm, 1 k   ff_hot      scr_down fires, turns off
 +50 V           1 ns         50 ohm        tt          scr_down fires, turns off
-+50 V           10 ns, 1 us  50 ohm        ff_hot      scr_down fires, turns off
--50 V           1 ns         50 ohm        ff_hot      scr_up fires and holds 32 mA
 =============== ============ ============= =========== ===============================
 
-No edge from 1.5 V to +16 V or less, or to -12 V or more, fires either SCR at
-the rise times and source resistances run, and nothing fires through 10 kohm.
-Edges that start at VDD or at 0 V, and edges faster than 1 ns, were not run,
-and section 7 gives the latch that such an edge can cause. With the supply up,
-the rail diodes hold the pad between about VSS - 1.2 V and VDD + 5.4 V, so VDD
-minus the pad never reaches the 10.9 V trigger of scr_up. The SCRs that fire
-are set off by the displacement current of a 1 ns edge, or, for scr_down, by
-the 1 A that a 50 V source through 50 ohm forces through the forward diode of
-scr_up. At tt the slower 50 V edges hold scr_down in breakdown near 1 mA at
-10.85 V without snapping back. A fired scr_down always turns off, because 2.7
-V is below its least on-voltage. The fired scr_up holds after the return to
-0.3 V through 50 ohm, as section 4.3 predicts for any source below 3.27 kohm.
-A pad that can see edges below -30 V within 1 ns from a low-impedance source
-therefore needs a source resistance of 5 kohm or more.
+No rail edge run fires either SCR: the falls from VDD to 0 V and the rises
+from 0 V to VDD in 1 ns and 10 ns peak at 0.26 mA of anode current or less
+at both corners. No edge from 1.5 V to +16 V or less, or to -12 V or more,
+fires either SCR, nothing fires through 10 kohm, and every SCR that fired
+has turned off 10 us after the return. The -50 V, 1 ns edge through 50 ohm
+at ff_hot, which latched scr_up at 32 mA before the powered guard, no longer
+fires it. Eleven of the 160 simulations did not finish, and those cases are
+not claimed: the eight 0.1 ns rail edges (not finished within 5 minutes, the
+step being held to 10 ps for the whole run), and the +50 V edges through 50
+ohm at ff_hot with 10 ns, 100 ns and 1 us rise times, which stop with
+'timestep too small' (before the guard scr_down fired and turned off on the
+10 ns and 1 us ones). The 0.1 ns rail edges are covered by the hot_plug bench
+(section 4.3), where a 0.1 ns fall after a slow rise latches scr_up at ss_hot
+and ff_hot. With the supply up, the rail diodes hold the pad between about
+VSS - 1.2 V and VDD + 5.4 V, so VDD minus the pad never reaches the 10.9 V
+trigger of scr_up. The SCRs that fire are set off by the displacement current
+of a 1 ns edge or by the current that a 30 or 50 V source forces through the
+forward diode of scr_up. A fired scr_down always turns off, because 2.7 V is
+below its least on-voltage.
 
 5 Layout
 ========
@@ -585,13 +642,20 @@ conduction or many inputs, where the transistor netlist slows down.
   rails or a rail that moves. It has no slew-rate limit, and it fires scr_up
   at its DC trigger only, not at the lower trigger that a fast edge gives
   through the gate coupling (section 4.2).
-- A fast negative pad edge (-50 V in 1 ns through 50 ohm, section 4.6) can
-  latch scr_up on a powered chip at ff_hot. A pad source of 5 kohm or more
-  cannot hold it.
-- A powered pad that falls from VDD to 0 V in 1 ns lifts the trigger gate of
-  scr_up through its coupling MIM and can fire and latch it: through 50 ohm at
-  tt, ss_cold and ff_hot, and through 1 kohm at ff_hot. This comes from the
-  design review of the signed-off design (findings 23 to 25, still open), not
-  from a bench of this project, and the design carries no supply-gated guard
-  against it yet. A pad source of 5 kohm or more cannot hold a fired SCR.
+- On a powered chip a 0.1 ns fall of the pad from VDD through 50 ohm, after a
+  slow rise, fires scr_up and latches it at 125 C: 15.1 mA at ss_hot and
+  32.3 mA at ff_hot (hot_plug, signoff/pending). A pad source of 5 kohm or
+  more cannot hold it. 1 ns edges fire nothing at any corner.
+- For 5.9 to 10.3 us after a supply step the powered guard of scr_up is off
+  (live_time), and a fast pad fall in that time meets the coupling of the
+  design before the guard. Supply ramps faster than 1 us were not run.
+- The greatest source resistance that can hold scr_up on the powered chip,
+  with its shunts on, was not measured.
+- The planted fault that returns scr_up's coupling MIM to VSS is not judged
+  on the guarded netlist: with it the ramp bench stops at 10.7 V with
+  'timestep too small' (signoff/pending, scr_up_gate_cap_to_vss).
+- The n-well shunt of the guard lowers the DC trigger of scr_up while
+  powered; an ideal 50 ohm shunt gave 10.43 to 10.47 V in the design review.
+  With the supply up the rail diodes keep VDD minus the pad near 6.7 V or
+  less, and the powered DC trigger of the drawn sizes was not run.
 - Antenna and density rules were not run on input_core.

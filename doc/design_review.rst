@@ -347,3 +347,114 @@ or check that now covers it.
        samples at most 3 mV (2.37 mV at ss_cold) and THD of every one of 5
        samples at most -70 dB (-85.7 dB at ss_hot).
      - offset and thd (rows offset_sigma_slow, thd_mismatch_slow)
+
+=====================================
+5 Review of the powered-latch design
+=====================================
+
+The review of the signed-off design found that a powered pad driven between
+the rails can latch scr_up, and a plan for a supply-gated guard was reviewed
+with ideal stand-ins (cases 33 to 40 of that review). The table gives each
+case with what the design now does and the bench that covers it. Figures come
+from the sign-off run of commit 4b08670 (schematic SCRs, input_core
+extracted) unless a failure note is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Bench or check
+   * - 23
+     - Powered pad from 0 V to VDD and back through 50 ohm with 1 ns edges
+       fired and latched scr_up (38 to 42 mA at tt, ss_cold and ff_hot),
+       10 mA through 200 ohm and 2.1 mA through 1 kohm at ff_hot.
+     - high
+     - supply_sense turns on a p-well and an n-well shunt of scr_up once the
+       supply has stood. No emitter of either core reaches 1 mA on any 1 ns
+       case at any corner (largest 0.00038 mA).
+     - hot_plug, rows hot_plug_r50/r200/r1k_*_above, *_pad, *_idd
+   * - 24
+     - With 0.1 ns edges scr_down fires on the rise and holds while the
+       source is high.
+     - high
+     - Still so (18 to 37 mA at tt, ss_hot and ff_hot); it turns off, and
+       10 us after the last edge pad and supply currents are within 8.3e-8 uA
+       of idle.
+     - hot_plug, rows hot_plug_r50_fast_pad and _idd
+   * - 25
+     - The pad-edge claim of datasheet section 4.6 rested on edges from
+       1.5 V only, none faster than 1 ns.
+     - high
+     - The study adds falls from VDD to 0 V and rises from 0 V to VDD at
+       1 ns, 10 ns and 0.1 ns; section 4.6 is rewritten from its record and
+       names the eleven cases that did not finish.
+     - make pad-edges, runs/pad_edges.txt
+   * - 33
+     - A 0.1 ns fall from VDD fires scr_up through the displacement current
+       of its blocking junction, with no coupling at all.
+     - high
+     - The 100 um p-well shunt and the 40 um n-well shunt hold it at tt,
+       ss_cold and ff_cold. At ss_hot and ff_hot it still latches (15.1 and
+       32.3 mA), because the 393 ohm in the shunt's gate, which the 0.1 ns
+       rise needs to run at all, slows the gate (failure note 1.26). Open.
+     - hot_plug, rows hot_plug_r50_fast_fall_pad and _idd (signoff/pending)
+   * - 34
+     - Residual capacitance on the trigger gate and displacement current at
+       the terminals.
+     - medium
+     - The res_high_po body of the gate resistor is on the p-well; firing is
+       judged on the core's emitter currents, not on terminal current.
+     - hot_plug (core emitter currents from va/scr.va)
+   * - 35
+     - The switch-side node of a gated coupling MIM is left near 1 V after a
+       fall.
+     - medium
+     - The coupling MIM is not switched; the shunts hold the wells instead, so
+       no such node exists.
+     - none needed
+   * - 36
+     - A p-base shunt driven from settled sees gate drive in ND.
+     - medium
+     - The shunt gate is pulled to the pad by an NMOS on the early inverse of
+       settled while unpowered. HBM ND late stress is 5.89 V at ff_cold (was
+       5.83 V), scr_up_ramp_trigger 6.63 V at ff_cold (was 6.59 V).
+     - hbm_nd, scr_up_iv (row scr_up_ramp_trigger)
+   * - 37
+     - Gating the coupling is enough for 1 ns edges with ideal parts.
+     - none
+     - Confirmed with the shunts in place of a gate switch (case 23).
+     - hot_plug
+   * - 38
+     - A 0.1 ns fall after a slow rise is the case a fast rise hides.
+     - high
+     - hot_plug has the case r50_fast_fall (10 ns rise, 0.1 ns fall); firing
+       is judged on either emitter.
+     - hot_plug
+   * - 39
+     - An n-well shunt alone does not stop the 0.1 ns fall and lowers the
+       powered DC trigger to 10.43 to 10.47 V.
+     - medium
+     - Kept together with the p-well shunt: without it the pnp fired on the
+       0.1 ns fall (failure note 1.23). The powered DC trigger of the drawn
+       sizes was not run; with the supply up the rail diodes keep VDD minus
+       the pad near 6.7 V or less (datasheet section 7).
+     - none run
+   * - 40
+     - A p-well shunt while powered stops the 0.1 ns fall.
+     - high
+     - Built as an NMOS of 100 um; see case 33 for the hot corners.
+     - hot_plug
+   * - 41
+     - While settled passed the inverter threshold after power-up, the
+       driver and pull-down of the shunt gate both conducted, 15 uA from VDD
+       into the pad at ss_cold and 125 C.
+     - high
+     - The pull-down takes an early inverse (unsettled) that falls some
+       microseconds before the driver turns on (failure note 1.26). The
+       recovery cases that power up carry at most 0.0052 uA of pad current
+       after 10 us.
+     - recovery, power_up, live_time

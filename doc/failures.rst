@@ -281,3 +281,40 @@ p-well peak at 0.01 to 3.9 mA of anode current at tt against the 2.5 mA that
 shows the SCR was on (5.5 V, -40 C and 125 C). With kicks of 50 and 150 mA at
 tt (5 V, 27 C), three of the eight cases still stay under 2.5 mA. Both must be
 solved before the guard goes into the design.
+
+1.26 Powered guard of scr_up, gate resistor and the 0.1 ns fall at 125 C
+------------------------------------------------------------------------
+
+The transient of failure note 1.25 stopped 60 to 80 ps into the 0.1 ns rise
+because the pad lifts the gate of the 100 um p-well shunt through its own
+gate capacitance: at tt its gate node reached VDD + 0.76 V and forward-biased
+the drain junction of its 40 um driver. Runs of the rise alone showed the
+shunt as the cause (without it the rise ran at tt and ss_cold, without the
+n-well shunt or with scr_down's core removed it still stopped), and neither
+more Newton iterations (itl4 = 50 and 100), gmin, rshunt, swapped shunt
+terminals, two 50 um shunts, L = 0.6 um, zero junction areas, a clamp diode on
+the gate node, a driver body behind 10 kohm nor 1 ohm in the supply let it
+through at every corner. A res_high_po between the driver and the shunt gate
+did: 393 ohm and 1 kohm ran at all five corners, 200 ohm still stopped at
+ss_hot and ff_hot. The same resistance slows the gate on the 0.1 ns fall from
+VDD, where the gate must stay at VDD while the pad falls: with 257 ohm, 393
+ohm or 1 kohm, and with a 200 um shunt, an 80 um n-well shunt or a 4 or 10 um
+NMOS clamping the trigger gate to the pad, scr_up fires and holds 15.5 mA at
+ss_hot and 32.7 mA at ff_hot (125 C), while without the resistor it stays
+under 0.13 mA there. The design keeps 393 ohm, which runs every case at every
+corner and meets the 1 ns rows; the 0.1 ns fall at ss_hot and ff_hot stands
+in signoff/pending with these figures.
+
+Two more faults of the guard were found on the way. The inverse of settled
+gated both the driver and the pull-down of the shunt gate, and while settled
+passed the threshold after power-up both conducted: 15 uA flowed from VDD into
+the pad 12 us after a 1 us supply ramp at ss_cold and 125 C (recovery bench).
+The pull-down now takes an early inverse with a threshold near 1.4 V
+(unsettled), which falls some microseconds before the driver turns on. With
+the n-well shunt in its own n-well on VDD, the HBM PD bench did not finish
+within its time limit at ss_cold and ff_cold (at ss_cold its first 10 ns ran
+in seconds and 300 ns did not finish in 2 minutes); runs without that shunt,
+or with it alone, went through. Its drain junction lies between the SCR's
+n-well and VDD, and on the unpowered chip its gate floats with the driver's.
+The shunt now sits in the SCR's n-well ring with its body on that well, and
+300 ns of the discharge ran at both corners.

@@ -111,6 +111,13 @@ The drawn core is signed off by itself on the figures below.
 | Extracted wiring capacitance (input_core.wiring_fF) | 507 fF |
 | R_ser, eight strips of 1.41 x 21.5 um in layout and schematic | 41.84 kohm at tt |
 
+On the powered chip, the hot_plug bench (rows of the project's own, every
+corner, schematic, commit 4b08670) drives the pad from 0 V to VDD and back:
+through 50 ohm to 1 kohm with 1 ns edges no SCR fires at any corner. A 0.1 ns
+fall from VDD after a slow rise still latches scr_up at ss_hot and ff_hot
+(15.1 and 32.3 mA); that row stands open in signoff/pending, so the last line
+of that run is SIGNOFF OPEN, not SIGNOFF PASS.
+
 ## 3 Datasheet
 
 doc/datasheet.rst is the datasheet. It gives the pins, the operating
