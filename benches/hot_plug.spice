@@ -41,15 +41,18 @@ rpace_fall  pace_fall 0  1k
 .options method=gear
 
 .control
-* Source stepping ramps supply and pad source together from zero, so the
-* operating point keeps both SCRs blocking, with settled at the supply.
+* Source stepping ramps supply and pad source together from zero, so that the
+* operating point finds both SCRs blocking, with settled at the supply. Where
+* it does not converge, ngspice starts from a transient (signoff notes it); an
+* SCR on before the edges would show in the peak and time above 1 mA, which
+* are read from 1 us on.
 option noopiter gminsteps=0
 
 save i(v.xidle.vsupply) i(v.xidle.vsource)
 + @n.xidle.xdut.xscr_down.ncore[i_anode]  @n.xidle.xdut.xscr_down.ncore[i_cathode]
 + @n.xidle.xdut.xscr_up.ncore[i_anode]    @n.xidle.xdut.xscr_up.ncore[i_cathode]
 foreach case r50 r200 r1k r50_fast r50_fast_fall
-  save i(v.x{$case}.vsupply) i(v.x{$case}.vsource) v(x{$case}.pad)
+  save i(v.x{$case}.vsupply) i(v.x{$case}.vsource)
   save @n.x{$case}.xdut.xscr_down.ncore[i_anode]  @n.x{$case}.xdut.xscr_down.ncore[i_cathode]
   save @n.x{$case}.xdut.xscr_up.ncore[i_anode]    @n.x{$case}.xdut.xscr_up.ncore[i_cathode]
 end
