@@ -52,8 +52,10 @@ The table below lists the kit devices of each block.
 
 ## 2 Results
 
-The figures come from `signoff run` on signoff/delta_guard.toml and
-signoff/input_core.toml at commit 5fc1d50, where both end in SIGNOFF PASS.
+The figures come from `signoff run` on signoff/delta_guard.toml at commit
+4b08670, which ends in SIGNOFF OPEN (its two open rows are named at the end of this
+section), and on signoff/input_core.toml at commit de7730f, which ends in
+SIGNOFF PASS; the drawn core is the same at both.
 input_core is simulated from its extracted layout, and the SCRs and
 bias_mirror from their schematics (signoff prints such rows as "met on the
 schematic", because the SCRs stay schematic as specified). Each figure is the
@@ -64,28 +66,28 @@ specification.
 
 | Figure | Limit | Worst | At |
 |---|---|---|---|
-| Output error, 0.3 to 2.7 V ramp through 10 kohm, typical | at most 5 mV | 0.079 mV | tt |
+| Output error, 0.3 to 2.7 V ramp through 10 kohm, typical | at most 5 mV | 0.083 mV | tt |
 | Output error, 0.3 to 2.7 V ramp through 10 kohm | at most 5 mV | 0.253 mV | ss_hot |
-| THD, 10 kHz, 0.3 to 2.7 V through 10 kohm | at most -70 dB | -86.3 dB | ss_hot |
-| THD with mismatch, worst of 5 samples | at most -70 dB | -95.6 dB | tt |
-| THD (stretch) | at most -80 dB | -86.3 dB | ss_hot |
+| THD, 10 kHz, 0.3 to 2.7 V through 10 kohm | at most -70 dB | -86.2 dB | ss_hot |
+| THD with mismatch, worst of 5 samples | at most -70 dB | -94.2 dB | tt |
+| THD (stretch) | at most -80 dB | -86.2 dB | ss_hot |
 | THD of the drawn core alone into 10 pF (input_core) | at most -70 dB | -85.9 dB | ss_hot |
-| Pad capacitance at 1.5 V | at most 1.2 pF | 0.622 pF | ss_hot |
-| Pad leakage at 125 C, pad 0 V to the supply | at most 20 nA | 2.17 nA | ff, 125 C |
+| Pad capacitance at 1.5 V | at most 1.2 pF | 0.796 pF | ss_hot |
+| Pad leakage at 125 C, pad 0 V to the supply | at most 20 nA | 2.23 nA | ff, 125 C |
 | Unity-gain bandwidth into 10 pF | at least 5 MHz | 6.86 MHz | ss_hot |
-| Phase margin into 10 pF | at least 60 deg | 71.1 deg | ff_hot |
+| Phase margin into 10 pF | at least 60 deg | 71.2 deg | ff_hot |
 | Supply current, idle | at most 400 uA | 218 uA | tt |
-| Offset sigma, 30 samples (stretch) | at most 3 mV | 2.32 mV | tt |
-| Real-number model against transistors on the ramp | at most 1 mV | 0.115 mV | ss_hot |
+| Offset sigma, 30 samples (stretch) | at most 3 mV | 2.15 mV | tt |
+| Real-number model against transistors on the ramp | at most 1 mV | 0.116 mV | ss_hot |
 | Trigger voltage of scr_down and scr_up | at least 10.5 V | 10.82 V | ss_hot |
-| HBM PS gate oxide, peak | at most 12 V | 4.92 V | ff_cold |
-| HBM PS gate oxide after 10 ns | at most 7 V | 4.92 V | ff_cold |
+| HBM PS gate oxide, peak | at most 12 V | 4.94 V | ff_cold |
+| HBM PS gate oxide after 10 ns | at most 7 V | 4.94 V | ff_cold |
 | HBM NS gate oxide, peak | at most 12 V | 0.68 V | ff_cold |
 | HBM NS gate oxide after 10 ns | at most 7 V | 0.68 V | ff_cold |
 | HBM PD gate oxide, peak | at most 12 V | 1.01 V | ff_cold |
 | HBM PD gate oxide after 10 ns | at most 7 V | 1.01 V | ff_cold |
-| HBM ND gate oxide, peak | at most 12 V | 5.97 V | ff_cold |
-| HBM ND gate oxide after 10 ns | at most 7 V | 5.82 V | ff_cold |
+| HBM ND gate oxide, peak | at most 12 V | 6.03 V | ff_cold |
+| HBM ND gate oxide after 10 ns | at most 7 V | 5.89 V | ff_cold |
 | Pad current 10 us after 100 mA for 1 us, 5.5 V, 125 C | at most 1 uA | 0.0012 uA | ff_hot |
 
 The same run holds the rows of the project's own. The ones that bound the
@@ -93,13 +95,13 @@ design most closely are listed below.
 
 | Figure | Limit | Worst | At |
 |---|---|---|---|
-| Offset sigma, 30 samples | at most 3 mV | 2.37 mV | ss_cold |
-| THD with mismatch, worst of 5 samples | at most -70 dB | -85.7 dB | ss_hot |
+| Offset sigma, 30 samples | at most 3 mV | 2.18 mV | ss_cold |
+| THD with mismatch, worst of 5 samples | at most -70 dB | -85.4 dB | ss_hot |
 | R_ser x C_int, from the model's block benches | 10 to 20 ns | 10.3 ns | ff_cold |
 | R_ser x C_int, from the model's block benches | 10 to 20 ns | 18.5 ns | ss_hot |
-| scr_up trigger on a 1.2 V/ns ramp | at most 7 V | 6.59 V | ff_cold |
+| scr_up trigger on a 1.2 V/ns ramp | at most 7 V | 6.63 V | ff_cold |
 | Least pad source resistance that cannot hold a fired SCR, 5.5 V | at most 5 kohm | 3.27 kohm | ff_hot |
-| Every buffer transistor, HBM ND, after 10 ns | at most 7 V | 5.82 V | ff_cold |
+| Every buffer transistor, HBM ND, after 10 ns | at most 7 V | 5.89 V | ff_cold |
 
 The drawn core is signed off by itself on the figures below.
 
