@@ -22,10 +22,16 @@ xsense   ranode  0       settled settled_b  unsettled  supply_sense
 
 .control
 set num_threads=1
-save v(ranode) v(anode) i(vsense)
+save v(ranode) i(vramp) v(anode) i(vsense)
 
 * ramp at 1.2 V/ns
+* The ramp ends once the source drives 20 mA into the fired SCR: the anode has
+* then passed its peak and is falling, 2 V under the source. A core that fires
+* only near its DC trigger drops the anode by 7 V in some 30 ps, and the
+* transient would crawl there (failure note 1.27).
+stop when i(vramp) < -20e-3
 tran 5p 25n
+delete all
 meas tran trigger_ramp_v max v(ranode)
 
 * log-spaced plateaus, 20 a decade from 1 nA to 2 A

@@ -651,9 +651,6 @@ conduction or many inputs, where the transistor netlist slows down.
   design before the guard. Supply ramps faster than 1 us were not run.
 - The greatest source resistance that can hold scr_up on the powered chip,
   with its shunts on, was not measured.
-- The planted fault that returns scr_up's coupling MIM to VSS is not judged
-  on the guarded netlist: with it the ramp bench stops at 10.7 V with
-  'timestep too small' (signoff/pending, scr_up_gate_cap_to_vss).
 - The n-well shunt of the guard lowers the DC trigger of scr_up while
   powered; an ideal 50 ohm shunt gave 10.43 to 10.47 V in the design review.
   With the supply up the rail diodes keep VDD minus the pad near 6.7 V or

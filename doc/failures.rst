@@ -318,3 +318,28 @@ or with it alone, went through. Its drain junction lies between the SCR's
 n-well and VDD, and on the unpowered chip its gate floats with the driver's.
 The shunt now sits in the SCR's n-well ring with its body on that well, and
 300 ns of the discharge ran at both corners.
+
+1.27 Powered guard of scr_up, the lost-coupling fault stalls the ramp
+---------------------------------------------------------------------
+
+With the planted fault that returns scr_up's coupling MIM to VSS, the 1.2 V/ns
+ramp of the scr_up_iv bench fires the core only near its DC trigger, and the
+anode then falls from 10.4 V to 3.7 V in 28 ps. The transient crawled there
+(at 9.12265 ns at tt, 9.0777 ns at ss_hot) and had not finished after 5
+minutes; Gear integration and a 1 ps step limit did not finish in 5 minutes
+either. At the stall settled_b stood 0.75 V (tt) to 1.1 V (ss_hot) above the
+falling anode, and the node that drives the p-well shunt's gate was pulled
+0.8 V below the pad, forward-biasing the drain of its pull-down in the p-well.
+The ramp ran through at tt when settled_b of the ramp instance sat on the
+anode, or when the gate of the n-well shunt or of the shunt-gate driver was
+tied to VDD. A 393 ohm res_high_po in the n-well shunt's gate ran at tt and
+ss_cold but stalled at ss_hot; in the driver's gate it ran at ss_hot but
+stalled at ff_hot; in both it stalled at ss_hot. The outcome turns on the step
+sequence, as in failure note 1.25, and the stall lies after the figure that
+the deck measures: the peak comes before the SCR draws 20 mA. The
+design is left as it was, and the ramp now ends once the source drives 20 mA
+into the fired SCR, when the anode is past its peak and 2 V under the source.
+With that stop the faulted deck runs through at every corner (10.70, 10.76,
+10.69, 10.60 and 10.08 V at tt, ss_cold, ss_hot, ff_cold and ff_hot) and the
+fault is caught by scr_up_ramp_trigger again; the design's ramp trigger is
+unchanged at every corner (5.885 V at tt, 4.573 V at ss_hot).
