@@ -7,10 +7,28 @@ source [file join $here lib wrdata.tcl]
 source [file join $here lib loop.tcl]
 source [file join $here lib snapback.tcl]
 source [file join $here lib model_fit.tcl]
+source [file join $here lib model_compare.tcl]
 
 namespace eval model {
     variable root [file dirname $::here]
     variable timing {}
+    variable fit_report {}
+
+    # every parameter that model::parameters returns
+    variable names {
+        temp_c extract_temp_c
+        offset_at_v offset_v gain out_low_v knee_low_v out_high_drop_v knee_high_v
+        slew_rise slew_fall loop_unity_hz loop_pole_hz loop_zero_hz
+        r_series_ohm c_pad_f c_int_f
+        leak_floor_a leak_floor_s leak_hot_a leak_hot_s leak_activation_ev
+        vss_diode_is_a vss_diode_n vss_diode_rs_ohm vss_diode_rwell_ohm vss_diode_iwell_a
+        vdd_diode_is_a vdd_diode_n vdd_diode_rs_ohm vdd_diode_rwell_ohm vdd_diode_iwell_a
+        clamp_up_is_a clamp_up_n clamp_up_rs_ohm clamp_up_rwell_ohm clamp_up_iwell_a
+        clamp_down_is_a clamp_down_n clamp_down_rs_ohm clamp_down_rwell_ohm clamp_down_iwell_a
+        scr_down_trigger_v scr_down_holding_v scr_down_holding_a scr_down_on_ohm
+        scr_up_trigger_v scr_up_holding_v scr_up_holding_a scr_up_on_ohm scr_up_ramp_trigger_v
+        sense_tau_s sense_on_fraction
+    }
 }
 
 # ---------------------------------------------------------------- environment
@@ -107,9 +125,24 @@ proc model::columns {path names} {
 }
 
 # ---------------------------------------------------------------- block benches
+proc model::report {name value} {
+    variable fit_report
+    dict set fit_report $name $value
+}
+
 proc model::transfer {} {
     set folder [simulate benches/model/transfer.spice transfer]
-    model_fit::transfer [columns [file join $folder transfer.txt] {v-sweep v(out)}] [setting VDD]
+    set rows [columns [file join $folder transfer.txt] {v(pad) v(xcore.in_int) v(out)}]
+    set result [model_fit::transfer $rows [setting VDD]]
+    lassign [model_fit::transfer_residual $rows $result [setting VDD]] largest where
+    report transfer_fit_mv [expr {1e3 * $largest}]
+    report transfer_fit_at_v $where
+    return $result
+}
+
+proc model::slew {} {
+    set folder [simulate benches/model/slew.spice slew]
+    model_fit::slew [columns [file join $folder slew.txt] {time v(out)}] 1e-6 6e-6
 }
 
 proc model::network {r_series} {
@@ -142,38 +175,40 @@ proc model::leakage {} {
 
 proc model::clamp {} {
     set folder [simulate benches/model/clamp.spice clamp]
-    set up {}
-    set down {}
-    set vss_diode {}
-    set vdd_diode {}
+    set curves [dict create clamp_up {} clamp_down {} vss_diode {} vdd_diode {}]
+    set drops {}
     foreach line [split [read_text [file join $folder clamp_points.txt]] \n] {
         if {[string trim $line] eq ""} {
             continue
         }
         if {[regexp {^clamp_above (\S+) (\S+) (\S+)$} $line -> current voltage drop]} {
-            lappend up [list $current $voltage]
-            set r_series [expr {$drop / $current}]
+            dict lappend curves clamp_up [list $current $voltage]
+            lappend drops [list $current $drop]
         } elseif {[regexp {^clamp_below (\S+) (\S+)$} $line -> current voltage]} {
-            lappend down [list $current $voltage]
+            dict lappend curves clamp_down [list $current $voltage]
         } elseif {[regexp {^scr_point (\S+) (\S+) (\S+)$} $line -> current vss_v vdd_v]} {
-            lappend vss_diode [list $current $vss_v]
-            lappend vdd_diode [list $current $vdd_v]
+            dict lappend curves vss_diode [list $current $vss_v]
+            dict lappend curves vdd_diode [list $current $vdd_v]
         } else {
             error "clamp_points.txt: unread line '$line'"
         }
     }
-    if {[llength $up] != 2 || [llength $down] != 2 || [llength $vss_diode] != 3} {
-        error "clamp_points.txt holds [llength $up] + [llength $down] clamp and [llength $vss_diode] SCR points"
+    dict for {name points} $curves {
+        if {[llength $points] < 10} {
+            error "clamp_points.txt holds [llength $points] points of $name"
+        }
     }
 
-    # The secondary clamp sits behind R_ser and never carries enough to show
-    # a series resistance, so it is fitted on two points.
-    set result [dict create r_series_ohm $r_series]
-    foreach {name points} [list vss_diode $vss_diode vdd_diode $vdd_diode \
-            clamp_up $up clamp_down $down] {
-        dict for {key value} [model_fit::diode $points [setting TEMP]] {
+    # R_ser is the slope of its drop against the clamp current.
+    set result [dict create r_series_ohm [lindex [model_fit::line $drops] 1]]
+    dict for {name points} $curves {
+        set fit [model_fit::diode $points [setting TEMP]]
+        dict for {key value} $fit {
             dict set result ${name}_$key $value
         }
+        lassign [model_fit::diode_residual $points $fit [setting TEMP]] largest where
+        report ${name}_fit_mv [expr {1e3 * $largest}]
+        report ${name}_fit_at_a $where
     }
     return $result
 }
@@ -182,15 +217,41 @@ proc model::loop {} {
     set folder [simulate benches/loop.spice loop]
     set voltage_rows [read_ac_table [file join $folder loop_voltage.txt] 3]
     set current_rows [read_ac_table [file join $folder loop_current.txt] 3]
-    lassign [unity_crossing [tian_loop_gain $voltage_rows $current_rows]] crossing margin
-    return [dict create loop_unity_hz $crossing loop_margin_deg $margin]
+    set gain [tian_loop_gain $voltage_rows $current_rows]
+    lassign [unity_crossing $gain] crossing margin
+    set result [model_fit::loop $gain $crossing]
+
+    # closed-loop delay at 10 kHz, measured and fitted
+    report loop_delay_ns [expr {1e9 * [model_fit::closed_loop_delay $gain 1e4]}]
+    report loop_fit_delay_ns [expr {1e9 * [model_fit::loop_delay $result 1e4]}]
+    report loop_crossing_hz $crossing
+    report loop_crossing_margin_deg $margin
+    return $result
 }
 
-proc model::scr {name} {
+proc model::sense {} {
+    set folder [simulate benches/model/sense.spice sense]
+    dict create \
+        sense_tau_s [model_fit::lag_time_constant \
+            [columns [file join $folder sense_lag.txt] {time v(settled_lag)}] 1e-6] \
+        sense_on_fraction [model_fit::switch_fraction \
+            [columns [file join $folder sense_switch.txt] {v-sweep v(settled_b)}] [setting VDD]]
+}
+
+# The ramp trigger is read from the bench's meas line when ramp is set.
+proc model::scr {name {ramp 0}} {
     set folder [simulate benches/${name}_iv.spice ${name}_iv]
     set points [snapback::settled_points [snapback::read_sweep [file join $folder ${name}_iv.txt]]]
+    set figures [snapback::figures $points]
+    if {$ramp} {
+        set log [read_text [file join $folder run.log]]
+        if {![regexp -line {^\s*trigger_ramp_v\s*=\s*(\S+)} $log -> value]} {
+            error "${name}_iv: no trigger_ramp_v in $folder/run.log"
+        }
+        dict set figures trigger_ramp_v $value
+    }
     set result {}
-    dict for {key value} [model_fit::scr [snapback::figures $points]] {
+    dict for {key value} [model_fit::scr $figures] {
         dict set result ${name}_$key $value
     }
     return $result
@@ -198,12 +259,28 @@ proc model::scr {name} {
 
 # ---------------------------------------------------------------- parameters
 proc model::parameters {} {
-    set parameters [dict create temp_c [setting TEMP] extract_temp_c [setting TEMP] \
-        time_step 100e-9]
+    variable names
+    set parameters [dict create temp_c [setting TEMP] extract_temp_c [setting TEMP]]
     set clamp [clamp]
-    foreach part [list [transfer] $clamp [network [dict get $clamp r_series_ohm]] \
-            [leakage] [loop] [scr scr_down] [scr scr_up]] {
+    foreach part [list [transfer] [slew] $clamp [network [dict get $clamp r_series_ohm]] \
+            [leakage] [loop] [sense] [scr scr_down] [scr scr_up 1]] {
         set parameters [dict merge $parameters $part]
+    }
+
+    set missing {}
+    foreach name $names {
+        if {![dict exists $parameters $name]} {
+            lappend missing $name
+        }
+    }
+    set extra {}
+    foreach name [dict keys $parameters] {
+        if {[lsearch -exact $names $name] < 0} {
+            lappend extra $name
+        }
+    }
+    if {$missing ne {} || $extra ne {}} {
+        error "model parameters lack {$missing} and have extra {$extra}"
     }
     return $parameters
 }
@@ -241,6 +318,54 @@ proc model::run_model {} {
     columns [file join $folder model_ramp.txt] {time out}
 }
 
+# One bench of benches/model_compare.sv, in a folder of its own; returns the
+# path of the model's table.
+proc model::run_compare {bench args} {
+    variable root
+    variable timing
+    set folder [file join [setting DIR] model_$bench]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join [setting DIR] model_params.svh] $folder
+    if {[catch {exec iverilog -g2012 -I $folder -o [file join $folder model_compare.vvp] \
+            [file join $root model delta_guard.sv] \
+            [file join $root benches model_compare.sv] 2>@1} message]} {
+        error "iverilog failed: $message"
+    }
+    set plusargs [concat [list +bench=$bench +vdd=[setting VDD]] $args]
+    set start [clock microseconds]
+    set status [catch {exec sh -c "cd '$folder' && vvp -n model_compare.vvp $plusargs > run.log 2>&1"} message]
+    dict set timing model_$bench [expr {1e-6 * ([clock microseconds] - $start)}]
+    set log [read_text [file join $folder run.log]]
+    if {$status || ![regexp -line "^model_$bench: done" $log]} {
+        error "the model run of $bench failed, see $folder/run.log"
+    }
+    return [file join $folder model_$bench.txt]
+}
+
+# The model and the transistors on the sine, step and beyond benches.
+proc model::compare {} {
+    set tables {}
+    foreach {bench plusargs} {sine {+periods=2} step {} beyond {}} {
+        set model_table [run_compare $bench {*}$plusargs]
+        set folder [simulate benches/model_$bench.spice $bench]
+        dict set tables $bench [list $model_table [file join $folder model_$bench.txt]]
+    }
+    set figures {}
+    foreach {figure bench} {
+        sine_error_mv            sine
+        step_slew_error_mv       step
+        step_settled_error_mv    step
+        above_out_error_mv       beyond
+        below_out_error_mv       beyond
+        above_current_error_pct  beyond
+        below_current_error_pct  beyond
+    } {
+        dict set figures $figure [model_compare::$figure {*}[dict get $tables $bench]]
+    }
+    return $figures
+}
+
 proc model::run_transistors {} {
     set folder [simulate benches/ramp.spice ramp]
     columns [file join $folder ramp.txt] {time v(out)}
@@ -251,12 +376,14 @@ proc model::main {} {
     variable timing
     set parameters [parameters]
     write_parameters $parameters
+    print_fits
 
     set model_rows [run_model]
     set transistor_rows [run_transistors]
 
     # The ramp bench skips its first 20 us, where the output settles.
     set error_v [model_fit::largest_difference $model_rows $transistor_rows 20e-6 1.1e-3]
+    set compared [compare]
 
     write_text [file join [setting DIR] timing.txt] [format \
         "model_s = %.3f\ntransistors_s = %.3f\n" [dict get $timing model] [dict get $timing ramp]]
@@ -270,9 +397,21 @@ proc model::main {} {
     puts [format "c_int_pf = %.4f" [expr {1e12 * [dict get $parameters c_int_f]}]]
     puts [format "r_series_kohm = %.3f" [expr {1e-3 * [dict get $parameters r_series_ohm]}]]
     puts [format "leak_activation_ev = %.3f" [dict get $parameters leak_activation_ev]]
+    dict for {figure value} $compared {
+        puts [format "%s = %.4f" $figure $value]
+    }
 }
 
-if {[catch model::main message]} {
-    puts stderr "model: $message"
-    exit 1
+proc model::print_fits {} {
+    variable fit_report
+    dict for {name value} $fit_report {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch model::main message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
 }

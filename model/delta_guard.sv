@@ -1,28 +1,36 @@
 // ----------------------------------------------------------------------------
-// delta_guard.sv    real-number model of the protected sense input
+// delta_guard.sv    event-driven real-number model of the sense input
 // ----------------------------------------------------------------------------
 
 `timescale 1ns/1ps
 
 module delta_guard #(
-    // Defaults are the tt figures of the model bench, commit 9434d7b, with
-    // input_core extracted; the model bench overrides every one at its corner.
+    // Defaults are tt figures of the model bench with input_core extracted;
+    // the model bench overrides every one at its corner.
 
     // conditions
     parameter real temp_c              = 27.0,      // C
-    parameter real extract_temp_c      = 27.0,      // C, of the clamp diode parameters
-    parameter real time_step           = 1e-9,      // s
+    parameter real extract_temp_c      = 27.0,      // C, of the diode parameters
     parameter real ibias_nominal       = 10e-6,     // A
     parameter real supply_min_v        = 4.5,       // V
+    parameter real tolerance_v         = 10e-6,     // V, out and pad read linearly between points
+    parameter real hold_v              = 1e-3,      // V, out and pad held between points
 
     // follower transfer
     parameter real offset_at_v         = 1.5,       // V, input where offset_v is taken
     parameter real offset_v            = 12.5e-6,   // V, out - in at offset_at_v
     parameter real gain                = 0.999987,  // V/V
-    parameter real out_low_v           = 0.030,     // V above vss
-    parameter real common_mode_drop_v  = 0.47,      // V below vdd, top of the input range
+    parameter real out_low_v           = 0.030,     // V above vss, floor of the output
+    parameter real knee_low_v          = 0.010,     // V, rounding of the floor
+    parameter real out_high_drop_v     = 0.55,      // V below vdd, ceiling of the output
+    parameter real knee_high_v         = 0.050,     // V, rounding of the ceiling
+
+    // follower loop: T(s) = wu (1 + s/wz) / (s (1 + s/wp)), slewing at the integrator
     parameter real loop_unity_hz       = 9.15e6,    // Hz, 10 pF load
-    parameter real loop_margin_deg     = 81.5,      // deg
+    parameter real loop_pole_hz        = 60e6,      // Hz
+    parameter real loop_zero_hz        = 1e9,       // Hz
+    parameter real slew_rise           = 8e6,       // V/s
+    parameter real slew_fall           = 14e6,      // V/s
 
     // input network
     parameter real r_series_ohm        = 41.8e3,
@@ -36,19 +44,27 @@ module delta_guard #(
     parameter real leak_hot_s          = 63.2e-12,  // A/V, 125 C
     parameter real leak_activation_ev  = 0.596,     // eV
 
-    // diodes: saturation current, emission coefficient, series resistance
+    // diodes: v = n vt ln(1 + i/is) + i (rs + rwell / (1 + i/iwell))
     parameter real vss_diode_is_a      = 1.64e-12,  // scr_down, VSS to pad
     parameter real vss_diode_n         = 1.356,
     parameter real vss_diode_rs_ohm    = 2.57,
+    parameter real vss_diode_rwell_ohm = 0.0,
+    parameter real vss_diode_iwell_a   = 1e-3,
     parameter real vdd_diode_is_a      = 4.01e-12,  // scr_up, pad to VDD
     parameter real vdd_diode_n         = 1.397,
     parameter real vdd_diode_rs_ohm    = 8.54,
+    parameter real vdd_diode_rwell_ohm = 0.0,
+    parameter real vdd_diode_iwell_a   = 1e-3,
     parameter real clamp_up_is_a       = 7.82e-16,  // D_up, IN_INT to VDD
     parameter real clamp_up_n          = 1.363,
     parameter real clamp_up_rs_ohm     = 0.0,
+    parameter real clamp_up_rwell_ohm  = 0.0,
+    parameter real clamp_up_iwell_a    = 1e-3,
     parameter real clamp_down_is_a     = 5.37e-15,  // D_dn, VSS to IN_INT
     parameter real clamp_down_n        = 1.077,
     parameter real clamp_down_rs_ohm   = 0.0,
+    parameter real clamp_down_rwell_ohm = 0.0,
+    parameter real clamp_down_iwell_a  = 1e-3,
 
     // SCRs, pad to VSS and VDD to pad
     parameter real scr_down_trigger_v  = 10.90,
@@ -58,9 +74,16 @@ module delta_guard #(
     parameter real scr_up_trigger_v    = 10.90,
     parameter real scr_up_holding_v    = 3.204,
     parameter real scr_up_holding_a    = 1.26e-3,
-    parameter real scr_up_on_ohm       = 1.171
+    parameter real scr_up_on_ohm       = 1.171,
+
+    // supply_sense, and the coupled trigger of scr_up while it lags
+    parameter real sense_tau_s         = 5.5e-6,    // s
+    parameter real sense_on_fraction   = 0.7,       // of VDD, guard on above it
+    parameter real scr_up_ramp_trigger_v = 5.885,   // V, on a 1.2 V/ns ramp
+    parameter real scr_up_ramp_rate    = 1.2e9      // V/s, the ramp it was taken on
 ) (
     input  real pad,        // open-circuit voltage of the pad source
+    input  real pad_slope,  // its slope until its next change, V/s
     input  real pad_rs,     // its resistance, ohm
     output real pad_v,      // pad voltage
     output real pad_i,      // current into the pad
@@ -69,7 +92,8 @@ module delta_guard #(
     input  real vss,
     input  real ibias,      // reference current into ibias
     output logic scr_down_on,
-    output logic scr_up_on
+    output logic scr_up_on,
+    output real settled     // lagging copy of VDD in supply_sense
 );
 
     // ------------------------------------------------------------ constants
@@ -79,26 +103,37 @@ module delta_guard #(
     localparam real pi           = 3.14159265358979;
     localparam real hot_c        = 125.0;
     localparam real exp_limit    = 80.0;
-    localparam real tolerance_v  = 1e-9;
+    localparam real newton_v     = 1e-9;
     localparam int  iteration_limit = 100;
+    localparam real quiet_v      = 0.1;
+    localparam real linear_v     = 0.1 * tolerance_v;
+    localparam real shortest_s   = 1e-12;
+    localparam real longest_s    = 1.0;
 
     localparam real kelvin_model   = temp_c + kelvin;
     localparam real kelvin_extract = extract_temp_c + kelvin;
     localparam real thermal_v      = boltzmann_ev * kelvin_model;
 
-    // closed loop, 1 / (1 + s/w0 + s^2/(w0 p2)), from the crossing and the margin
     localparam real unity_w = 2.0 * pi * loop_unity_hz;
-    localparam real margin  = loop_margin_deg * pi / 180.0;
-    localparam real loop_w0 = unity_w / $sin(margin);
-    localparam real loop_p2 = unity_w * $sin(margin) / $cos(margin);
+    localparam real pole_w  = 2.0 * pi * loop_pole_hz;
+    localparam real zero_w  = 2.0 * pi * loop_zero_hz;
 
     localparam real leak_scale = $exp(-leak_activation_ev / boltzmann_ev
                                  * (1.0 / kelvin_model - 1.0 / (hot_c + kelvin)));
     localparam real leak_a     = leak_floor_a + leak_scale * leak_hot_a;
     localparam real leak_s     = leak_floor_s + leak_scale * leak_hot_s;
 
+    localparam real series_g   = 1.0 / r_series_ohm;
+
+    // follower: [v1 out]' = A_f [v1 out] + B_f u
+    localparam real fa11 = 0.0;
+    localparam real fa12 = -unity_w;
+    localparam real fa21 = pole_w;
+    localparam real fa22 = -pole_w - pole_w * unity_w / zero_w;
+    localparam real fb_a = unity_w;
+    localparam real fb_b = pole_w * unity_w / zero_w;
+
     // ------------------------------------------------------------ junction law
-    // Saturation current at temp_c from its value at extract_temp_c.
     function automatic real saturation(input real is_extract, input real n);
         return is_extract * $pow(kelvin_model / kelvin_extract, 3.0 / n)
             * $exp(band_gap_ev / (n * boltzmann_ev) * (1.0 / kelvin_extract - 1.0 / kelvin_model));
@@ -122,198 +157,675 @@ module delta_guard #(
         return $exp(x);
     endfunction
 
-    // Diode with series resistance, forward voltage v. The junction voltage is
-    // found by Newton from v downwards, which converges without overshoot
-    // because v = vj + rs is (exp(vj / n vt) - 1) is convex in vj.
+    function automatic real softplus(input real x);
+        if (x > 30.0)
+            return x + $exp(-x);
+        if (x < -30.0)
+            return $exp(x);
+        return $ln(1.0 + $exp(x));
+    endfunction
+
+    // Diode with series and well resistance, forward voltage v. The junction
+    // voltage lies between 0 and v, so Newton is kept inside that bracket.
     task automatic diode(input real v, input real is_a, input real n, input real rs,
+                         input real rwell, input real iwell,
                          output real current, output real slope);
-        real nvt, vj, f, df, junction_g;
+        real nvt, vj, low, high, i, gj, r, dr, f, df, next;
         nvt = n * thermal_v;
         vj = v;
-        if (rs > 0.0 && v > 0.0) begin
-            for (int k = 0; k < iteration_limit; k++) begin
-                f  = vj + rs * is_a * (limited_exp(vj / nvt) - 1.0) - v;
-                df = 1.0 + rs * is_a * limited_exp_slope(vj / nvt) / nvt;
-                vj = vj - f / df;
-                if (f / df < 1e-12)
+        i  = is_a * (limited_exp(vj / nvt) - 1.0);
+        gj = is_a * limited_exp_slope(vj / nvt) / nvt;
+        r  = rs;
+        dr = 0.0;
+        if (v > 0.0 && rs + rwell > 0.0) begin
+            low  = 0.0;
+            high = v;
+            for (int k = 0; k < 4 * iteration_limit; k++) begin
+                i  = is_a * (limited_exp(vj / nvt) - 1.0);
+                gj = is_a * limited_exp_slope(vj / nvt) / nvt;
+                r  = rs;
+                dr = 0.0;
+                if (rwell > 0.0) begin
+                    r  = rs + rwell / (1.0 + i / iwell);
+                    dr = -rwell / iwell / ((1.0 + i / iwell) * (1.0 + i / iwell));
+                end
+                f  = vj + i * r - v;
+                df = 1.0 + gj * (r + i * dr);
+                if (f > 0.0)
+                    high = vj;
+                else
+                    low = vj;
+                // Newton where it shrinks the bracket fast, bisection otherwise
+                next = vj - f / df;
+                if (next <= low || next >= high || $abs(f / df) > 0.25 * (high - low))
+                    next = 0.5 * (low + high);
+                if ($abs(next - vj) < 1e-13 || high - low < 1e-13)
                     break;
+                vj = next;
             end
         end
-        current    = is_a * (limited_exp(vj / nvt) - 1.0);
-        junction_g = is_a * limited_exp_slope(vj / nvt) / nvt;
-        slope      = junction_g / (1.0 + rs * junction_g);
+        current = i;
+        slope   = gj / (1.0 + gj * (r + i * dr));
     endtask
 
     // ------------------------------------------------------------ SCR on-state
-    // The on-state line passes through the holding point with slope 1 / on_ohm.
     function automatic real on_current(input real v, input real holding_v,
                                        input real holding_a, input real on_ohm);
         return holding_a + (v - holding_v) / on_ohm;
     endfunction
 
-    // Fired at the trigger, released below the holding current.
-    function automatic logic scr_state(input logic on, input real v, input real trigger_v,
-                                       input real holding_v, input real holding_a,
-                                       input real on_ohm);
-        if (!on)
-            return v >= trigger_v;
-        return on_current(v, holding_v, holding_a, on_ohm) >= holding_a;
-    endfunction
+    // ------------------------------------------------------------ state
+    // The state is held at state_time (s); outputs show it.
+    real  state_time;
+    real  vp, vi, v1, vo, sense_v;
+    logic down_on, up_on;
+    bit   started = 1'b0;
 
-    // ------------------------------------------------------------ pad current
+    // pad source in force since source_time
+    real  source_v, source_slope, source_time, source_ohm;
+
+    int   seg_kind;     // segment follower: 0 linear, 1 slewing up, -1 down
+
+    // inputs seen at the last point
+    real  supply_v, ground_v, bias_a;
+
+    // ------------------------------------------------------------ branches
     task automatic pad_branches(input real v, output real current, output real slope);
         real i, g;
         current = leak_a + leak_s * v;
         slope   = leak_s;
-
-        // scr_down: reverse diode below VSS, on-state above it
-        diode(vss - v, vss_diode_is, vss_diode_n, vss_diode_rs_ohm, i, g);
+        diode(ground_v - v, vss_diode_is, vss_diode_n, vss_diode_rs_ohm,
+              vss_diode_rwell_ohm, vss_diode_iwell_a, i, g);
         current -= i;
         slope   += g;
-        if (scr_down_on) begin
-            current += on_current(v - vss, scr_down_holding_v, scr_down_holding_a, scr_down_on_ohm);
+        if (down_on) begin
+            current += on_current(v - ground_v, scr_down_holding_v, scr_down_holding_a,
+                                  scr_down_on_ohm);
             slope   += 1.0 / scr_down_on_ohm;
         end
-
-        // scr_up: forward diode above VDD, on-state below it
-        diode(v - vdd, vdd_diode_is, vdd_diode_n, vdd_diode_rs_ohm, i, g);
+        diode(v - supply_v, vdd_diode_is, vdd_diode_n, vdd_diode_rs_ohm,
+              vdd_diode_rwell_ohm, vdd_diode_iwell_a, i, g);
         current += i;
         slope   += g;
-        if (scr_up_on) begin
-            current -= on_current(vdd - v, scr_up_holding_v, scr_up_holding_a, scr_up_on_ohm);
+        if (up_on) begin
+            current -= on_current(supply_v - v, scr_up_holding_v, scr_up_holding_a,
+                                  scr_up_on_ohm);
             slope   += 1.0 / scr_up_on_ohm;
         end
     endtask
 
     task automatic internal_branches(input real v, output real current, output real slope);
         real i, g;
-        diode(v - vdd, clamp_up_is, clamp_up_n, clamp_up_rs_ohm, i, g);
+        diode(v - supply_v, clamp_up_is, clamp_up_n, clamp_up_rs_ohm,
+              clamp_up_rwell_ohm, clamp_up_iwell_a, i, g);
         current = i;
         slope   = g;
-        diode(vss - v, clamp_down_is, clamp_down_n, clamp_down_rs_ohm, i, g);
+        diode(ground_v - v, clamp_down_is, clamp_down_n, clamp_down_rs_ohm,
+              clamp_down_rwell_ohm, clamp_down_iwell_a, i, g);
         current -= i;
         slope   += g;
     endtask
 
-    // ------------------------------------------------------------ state
-    real v_int;
-    real out_rate;
-    bit  started;
+    // ------------------------------------------------------------ follower transfer
+    function automatic bit powered();
+        return bias_a >= 0.5 * ibias_nominal && supply_v - ground_v >= supply_min_v;
+    endfunction
 
-    initial begin
-        pad_v       = 0.0;
-        pad_i       = 0.0;
-        v_int       = 0.0;
-        out         = 0.0;
-        out_rate    = 0.0;
-        scr_down_on = 1'b0;
-        scr_up_on   = 1'b0;
-        started     = 1'b0;
-    end
+    function automatic real line_of(input real v);
+        return v + offset_v + (gain - 1.0) * (v - offset_at_v);
+    endfunction
 
-    // ------------------------------------------------------------ one step
-    // Backward Euler on the pad and IN_INT nodes, then the follower's
-    // second-order response to IN_INT.
-    localparam real series_g  = 1.0 / r_series_ohm;
-    localparam real rate_gain = loop_w0 * loop_p2;
+    function automatic real transfer(input real v);
+        real low, high, floor_v;
+        if (!powered())
+            return ground_v;
+        low     = ground_v + out_low_v;
+        high    = supply_v - out_high_drop_v;
+        floor_v = low + knee_low_v * softplus((line_of(v) - low) / knee_low_v);
+        return high - knee_high_v * softplus((high - floor_v) / knee_high_v);
+    endfunction
 
-    // Inside the rails every diode is reverse biased by more than quiet_v and
-    // carries its saturation current, so the network is linear and solved
-    // directly. Newton runs only outside that window or with an SCR on.
-    localparam real quiet_v   = 0.1;
+    // The line holds within linear_v of the rounded transfer.
+    function automatic bit transfer_is_line(input real v);
+        real low, high, lin;
+        if (!powered())
+            return 1'b1;
+        low  = ground_v + out_low_v;
+        high = supply_v - out_high_drop_v;
+        lin  = line_of(v);
+        return knee_low_v * softplus((low - lin) / knee_low_v) < linear_v
+            && knee_high_v * softplus((lin - high) / knee_high_v) < linear_v;
+    endfunction
 
-    task automatic solve_network(input real source_g, input real c_pad_g, input real c_int_g,
-                                 input real vp_old, input real vi_old,
-                                 output real vp, output real vi);
-        real ip, gp, ii, gi, f1, f2, j11, j12, j22, det, dvp, dvi;
-        bit  converged;
+    // ------------------------------------------------------------ scr states
+    task automatic pad_rate(input real t, output real rate);
+        real e, ip, gp;
+        e = source_v + source_slope * (t - source_time);
+        pad_branches(vp, ip, gp);
+        rate = ((e - vp) / source_ohm - series_g * (vp - vi) - ip) / c_pad_f;
+    endtask
 
-        // linear solution with every diode at its saturation current
-        j11 = c_pad_g + source_g + series_g + leak_s;
-        j22 = c_int_g + series_g;
-        det = j11 * j22 - series_g * series_g;
-        f1  = c_pad_g * vp_old + source_g * pad - leak_a - (vss_diode_is - vdd_diode_is);
-        f2  = c_int_g * vi_old - (clamp_down_is - clamp_up_is);
-        vp  = (f1 * j22 + series_g * f2) / det;
-        vi  = (j11 * f2 + series_g * f1) / det;
-        if (!scr_down_on && !scr_up_on
-                && vp - vdd < -quiet_v && vss - vp < -quiet_v
-                && vi - vdd < -quiet_v && vss - vi < -quiet_v)
+    function automatic bit sense_lags();
+        return sense_v - ground_v < sense_on_fraction * (supply_v - ground_v);
+    endfunction
+
+    // While supply_sense lags VDD the coupling of scr_up is live, and an edge
+    // as fast as its ramp fires it at the lower ramp trigger.
+    task automatic scr_fires(input real t, output bit down, output bit up);
+        real rate;
+        pad_rate(t, rate);
+        down = vp - ground_v >= scr_down_trigger_v;
+        up   = supply_v - vp >= scr_up_trigger_v
+            || (sense_lags() && supply_v - vp >= scr_up_ramp_trigger_v
+                && -rate >= scr_up_ramp_rate);
+    endtask
+
+    task automatic update_scrs(input real t);
+        bit down, up;
+        scr_fires(t, down, up);
+        if (!down_on)
+            down_on = down;
+        else
+            down_on = on_current(vp - ground_v, scr_down_holding_v, scr_down_holding_a,
+                                 scr_down_on_ohm) >= scr_down_holding_a;
+        if (!up_on)
+            up_on = up;
+        else
+            up_on = on_current(supply_v - vp, scr_up_holding_v, scr_up_holding_a,
+                               scr_up_on_ohm) >= scr_up_holding_a;
+    endtask
+
+    // ------------------------------------------------------------ regions
+    function automatic real follower_rate(input real input_v, input real output_v);
+        return unity_w * (transfer(input_v) - output_v);
+    endfunction
+
+    function automatic bit network_quiet(input real p, input real n);
+        return !down_on && !up_on
+            && p - supply_v < -quiet_v && ground_v - p < -quiet_v
+            && n - supply_v < -quiet_v && ground_v - n < -quiet_v;
+    endfunction
+
+    // A segment can start here: the network is quiet, and the follower either
+    // slews or is linear on its line.
+    function automatic int follower_kind(input real n, input real o);
+        real rate;
+        rate = follower_rate(n, o);
+        if (rate > slew_rise)
+            return 1;
+        if (rate < -slew_fall)
+            return -1;
+        return 0;
+    endfunction
+
+    function automatic bit can_segment(input real p, input real n, input real o);
+        return network_quiet(p, n) && (follower_kind(n, o) != 0 || transfer_is_line(n));
+    endfunction
+
+    function automatic bit segment_holds(input real p, input real n, input real o);
+        if (!network_quiet(p, n) || follower_kind(n, o) != seg_kind)
+            return 1'b0;
+        return seg_kind != 0 || transfer_is_line(n);
+    endfunction
+
+    // ------------------------------------------------------------ linear segment
+    // Inside the rails every diode carries its saturation current, the
+    // transfer is its line and the integrator does not slew, so the four
+    // states follow x' = A x + b0 + b1 t exactly: the network's two real modes
+    // drive the follower, whose own response is e^(A_f t).
+    real seg_p0p, seg_p0i, seg_p1p, seg_p1i;      // network affine part
+    real seg_l1, seg_l2;                           // network modes
+    real seg_r1p, seg_r1i, seg_r2p, seg_r2i;       // their amplitudes
+    real seg_q0a, seg_q0b, seg_q1a, seg_q1b;       // follower affine part
+    real seg_e1a, seg_e1b, seg_e2a, seg_e2b;       // follower response to the modes
+    real seg_ha, seg_hb;                           // follower's own transient
+    real seg_origin;                               // state_time at the start
+    real seg_rate, seg_level, seg_a0, seg_o0;      // slewing follower
+
+    task automatic solve2(input real a11, input real a12, input real a21, input real a22,
+                          input real y1, input real y2, output real x1, output real x2);
+        real det;
+        det = a11 * a22 - a12 * a21;
+        if (det == 0.0)
+            $fatal(1, "delta_guard: singular 2 x 2 system at %0t", $time);
+        x1 = (a22 * y1 - a12 * y2) / det;
+        x2 = (a11 * y2 - a21 * y1) / det;
+    endtask
+
+    task automatic start_segment();
+        real gs, a11, a12, a21, a22, b0p, b0i, b1p, tr, det, disc, root, dp, di;
+        real ug, u0, u1;
+        gs  = 1.0 / source_ohm;
+        a11 = -(gs + series_g + leak_s) / c_pad_f;
+        a12 = series_g / c_pad_f;
+        a21 = series_g / c_int_f;
+        a22 = -series_g / c_int_f;
+        b0p = (gs * (source_v + source_slope * (state_time - source_time)) - leak_a
+               - vss_diode_is + vdd_diode_is) / c_pad_f;
+        b1p = gs * source_slope / c_pad_f;
+        b0i = (clamp_up_is - clamp_down_is) / c_int_f;
+
+        // affine part: A P1 = -b1, A P0 = P1 - b0
+        solve2(a11, a12, a21, a22, -b1p, 0.0, seg_p1p, seg_p1i);
+        solve2(a11, a12, a21, a22, seg_p1p - b0p, seg_p1i - b0i, seg_p0p, seg_p0i);
+
+        // two real modes of the RC network
+        tr   = a11 + a22;
+        det  = a11 * a22 - a12 * a21;
+        disc = 0.25 * tr * tr - det;
+        if (disc <= 0.0)
+            $fatal(1, "delta_guard: network modes are not real at %0t", $time);
+        root   = $sqrt(disc);
+        seg_l1 = 0.5 * tr + root;
+        seg_l2 = 0.5 * tr - root;
+        dp = vp - seg_p0p;
+        di = vi - seg_p0i;
+        seg_r1p = ((a11 - seg_l2) * dp + a12 * di) / (seg_l1 - seg_l2);
+        seg_r1i = (a21 * dp + (a22 - seg_l2) * di) / (seg_l1 - seg_l2);
+        seg_r2p = dp - seg_r1p;
+        seg_r2i = di - seg_r1i;
+
+        // follower input u = ug vi + u0
+        if (powered()) begin
+            ug = gain;
+            u0 = offset_v - (gain - 1.0) * offset_at_v;
+        end else begin
+            ug = 0.0;
+            u0 = ground_v;
+        end
+
+        // affine part from U0 + U1 t
+        u1 = ug * seg_p1i;
+        solve2(fa11, fa12, fa21, fa22, -fb_a * u1, -fb_b * u1,
+               seg_q1a, seg_q1b);
+        u0 = ug * seg_p0i + u0;
+        solve2(fa11, fa12, fa21, fa22,
+               seg_q1a - fb_a * u0, seg_q1b - fb_b * u0, seg_q0a, seg_q0b);
+
+        // each network mode, (l I - A_f) e = B_f ug r
+        solve2(seg_l1 - fa11, -fa12, -fa21, seg_l1 - fa22,
+               fb_a * ug * seg_r1i, fb_b * ug * seg_r1i, seg_e1a, seg_e1b);
+        solve2(seg_l2 - fa11, -fa12, -fa21, seg_l2 - fa22,
+               fb_a * ug * seg_r2i, fb_b * ug * seg_r2i, seg_e2a, seg_e2b);
+
+        // While slewing, v1 ramps at the slew rate and out follows it through
+        // the pole and zero, out' = wp (v1 - out) + (wp/wz) v1'.
+        seg_kind  = follower_kind(vi, vo);
+        seg_rate  = (seg_kind > 0) ? slew_rise : -slew_fall;
+        seg_level = v1 - seg_rate / pole_w + seg_rate / zero_w;
+        seg_a0    = v1;
+        seg_o0    = vo;
+        seg_ha = v1 - seg_q0a - seg_e1a - seg_e2a;
+        seg_hb = vo - seg_q0b - seg_e1b - seg_e2b;
+        seg_origin = state_time;
+    endtask
+
+    // e^(A_f t) applied to (ha, hb)
+    task automatic follower_response(input real t, input real ha, input real hb,
+                                     output real ya, output real yb);
+        real sigma, disc, root, c, s, fast, slow, ma, mb;
+        sigma = 0.5 * (fa11 + fa22);
+        disc  = 0.25 * (fa11 - fa22) * (fa11 - fa22) + fa12 * fa21;
+
+        // cosh and sinh are formed from the two decays, which cannot overflow
+        if (disc > 1e-12 * sigma * sigma) begin
+            root = $sqrt(disc);
+            fast = $exp((sigma - root) * t);
+            slow = $exp((sigma + root) * t);
+            c = 0.5 * (slow + fast);
+            s = 0.5 * (slow - fast) / root;
+        end else if (disc < -1e-12 * sigma * sigma) begin
+            root = $sqrt(-disc);
+            c = $exp(sigma * t) * $cos(root * t);
+            s = $exp(sigma * t) * $sin(root * t) / root;
+        end else begin
+            c = $exp(sigma * t);
+            s = t * $exp(sigma * t);
+        end
+        ma = (fa11 - sigma) * ha + fa12 * hb;
+        mb = fa21 * ha + (fa22 - sigma) * hb;
+        ya = c * ha + s * ma;
+        yb = c * hb + s * mb;
+    endtask
+
+    // state of the segment t seconds after its start
+    task automatic segment_at(input real t, output real p, output real n,
+                              output real a, output real o);
+        real k1, k2, ha, hb;
+        k1 = $exp(seg_l1 * t);
+        k2 = $exp(seg_l2 * t);
+        p = seg_p0p + seg_p1p * t + seg_r1p * k1 + seg_r2p * k2;
+        n = seg_p0i + seg_p1i * t + seg_r1i * k1 + seg_r2i * k2;
+        if (seg_kind != 0) begin
+            a = seg_a0 + seg_rate * t;
+            o = seg_level + seg_rate * t + (seg_o0 - seg_level) * $exp(-pole_w * t);
             return;
+        end
+        follower_response(t, seg_ha, seg_hb, ha, hb);
+        a = seg_q0a + seg_q1a * t + seg_e1a * k1 + seg_e2a * k2 + ha;
+        o = seg_q0b + seg_q1b * t + seg_e1b * k1 + seg_e2b * k2 + hb;
+    endtask
 
-        vp = vp_old;
-        vi = vi_old;
+    // True while the transient terms have died out, so that the segment is
+    // its straight line.
+    task automatic segment_is_line(input real t, output bit straight);
+        real k1, k2, ha, hb, rest;
+        k1 = $exp(seg_l1 * t);
+        k2 = $exp(seg_l2 * t);
+        if (seg_kind != 0)
+            rest = (seg_o0 - seg_level) * $exp(-pole_w * t);
+        else begin
+            follower_response(t, seg_ha, seg_hb, ha, hb);
+            rest = seg_e1b * k1 + seg_e2b * k2 + hb;
+        end
+        straight = (seg_r1p * k1 < linear_v && -seg_r1p * k1 < linear_v)
+            && (seg_r2p * k2 < linear_v && -seg_r2p * k2 < linear_v)
+            && rest < linear_v && -rest < linear_v;
+    endtask
+
+    // ------------------------------------------------------------ one stepped move
+    // Backward Euler on the network with Newton, then the follower with its
+    // integrator rate held over the step and clamped to the slew rates.
+    task automatic solve_network(input real e, input real c_pad_g, input real c_int_g,
+                                 input real vp_old, input real vi_old,
+                                 output real p, output real n);
+        real gs, ip, gp, ii, gi, f1, f2, j11, j12, j22, det, dp, dn;
+        bit  converged;
+        gs = 1.0 / source_ohm;
+        p = vp_old;
+        n = vi_old;
         converged = 1'b0;
         for (int k = 0; k < iteration_limit && !converged; k++) begin
-            pad_branches(vp, ip, gp);
-            internal_branches(vi, ii, gi);
-            f1  = c_pad_g * (vp - vp_old) - source_g * (pad - vp) + series_g * (vp - vi) + ip;
-            f2  = c_int_g * (vi - vi_old) - series_g * (vp - vi) + ii;
-            j11 = c_pad_g + source_g + series_g + gp;
+            pad_branches(p, ip, gp);
+            internal_branches(n, ii, gi);
+            f1  = c_pad_g * (p - vp_old) - gs * (e - p) + series_g * (p - n) + ip;
+            f2  = c_int_g * (n - vi_old) - series_g * (p - n) + ii;
+            j11 = c_pad_g + gs + series_g + gp;
             j12 = -series_g;
             j22 = c_int_g + series_g + gi;
             det = j11 * j22 - j12 * j12;
-            dvp = -(f1 * j22 - j12 * f2) / det;
-            dvi = -(j11 * f2 - j12 * f1) / det;
+            dp  = -(f1 * j22 - j12 * f2) / det;
+            dn  = -(j11 * f2 - j12 * f1) / det;
 
-            // Each step is held to 0.5 V to avoid a jump deep into a diode's exponential.
-            if (dvp > 0.5)  dvp = 0.5;
-            if (dvp < -0.5) dvp = -0.5;
-            if (dvi > 0.5)  dvi = 0.5;
-            if (dvi < -0.5) dvi = -0.5;
-            vp += dvp;
-            vi += dvi;
-            converged = (dvp < tolerance_v && dvp > -tolerance_v
-                      && dvi < tolerance_v && dvi > -tolerance_v);
+            // Each Newton step is held to 0.5 V to avoid a jump deep into a diode's exponential.
+            if (dp > 0.5)  dp = 0.5;
+            if (dp < -0.5) dp = -0.5;
+            if (dn > 0.5)  dn = 0.5;
+            if (dn < -0.5) dn = -0.5;
+            p += dp;
+            n += dn;
+            converged = dp < newton_v && dp > -newton_v && dn < newton_v && dn > -newton_v;
         end
         if (!converged)
-            $fatal(1, "delta_guard: no convergence at %0t with pad source %g V", $time, pad);
+            $fatal(1, "delta_guard: no convergence at %0t with pad source %g V", $time, e);
     endtask
 
-    task automatic advance();
-        real source_g, vp, vi, target;
-
-        // The first step is a DC solution with both SCRs off, as an operating point.
-        source_g = 1.0 / ((pad_rs > 1e-3) ? pad_rs : 1e-3);
-        if (started)
-            solve_network(source_g, c_pad_f / time_step, c_int_f / time_step, pad_v, v_int, vp, vi);
-        else
-            solve_network(source_g, 0.0, 0.0, pad_v, v_int, vp, vi);
-        pad_i = source_g * (pad - vp);
-        pad_v = vp;
-        v_int = vi;
-
-        scr_down_on = scr_state(scr_down_on, vp - vss, scr_down_trigger_v,
-                                scr_down_holding_v, scr_down_holding_a, scr_down_on_ohm);
-        scr_up_on   = scr_state(scr_up_on, vdd - vp, scr_up_trigger_v,
-                                scr_up_holding_v, scr_up_holding_a, scr_up_on_ohm);
-
-        // follower: linear inside its common-mode range, at VDD above it
-        if (ibias < 0.5 * ibias_nominal || vdd - vss < supply_min_v)
-            target = vss;
-        else if (vi > vdd - common_mode_drop_v)
-            target = vdd;
-        else
-            target = vi + offset_v + (gain - 1.0) * (vi - offset_at_v);
-        if (target < vss + out_low_v)
-            target = vss + out_low_v;
-        if (started) begin
-            out_rate = (out_rate + time_step * rate_gain * (target - out))
-                     / (1.0 + time_step * loop_p2 + time_step * time_step * rate_gain);
-            out = out + time_step * out_rate;
+    task automatic stepped_move(input real t0, input real h,
+                                input real p0, input real n0, input real a0, input real o0,
+                                output real p, output real n, output real a, output real o);
+        real e, u, rate, level, decay;
+        e = source_v + source_slope * (t0 + h - source_time);
+        solve_network(e, c_pad_f / h, c_int_f / h, p0, n0, p, n);
+        u = transfer(n);
+        rate = unity_w * (u - o0);
+        if (rate <= slew_rise && rate >= -slew_fall) begin
+            follower_response(h, a0 - u, o0 - u, a, o);
+            a += u;
+            o += u;
         end else begin
-            out      = target;
-            out_rate = 0.0;
-            started  = 1'b1;
+            if (rate > slew_rise)
+                rate = slew_rise;
+            else
+                rate = -slew_fall;
+            a = a0 + rate * h;
+
+            // out' = wp (v1 - out) + (wp/wz) v1', with v1 a ramp over the step
+            level = a0 - rate / pole_w + rate / zero_w;
+            decay = $exp(-pole_w * h);
+            o = level + rate * h + (o0 - level) * decay;
         end
     endtask
 
-    // The step runs after every other event of its time slot, so a source
-    // written at the same time is seen in this step.
-    always begin
-        #(time_step * 1e9);
+    // ------------------------------------------------------------ moving the state
+    bit  linear_mode;
+    real step_s;            // last accepted step
+    real horizon_s;         // next point due after state_time, 0 when none
+
+    task automatic settle_sense(input real h);
+        sense_v = supply_v + (sense_v - supply_v) * $exp(-h / sense_tau_s);
+    endtask
+
+    task automatic show();
+        pad_v       = vp;
+        pad_i       = (source_v + source_slope * (state_time - source_time) - vp) / source_ohm;
+        out         = vo;
+        scr_down_on = down_on;
+        scr_up_on   = up_on;
+        settled     = sense_v;
+    endtask
+
+    // Moves the state to time t (s) with the inputs of the last point.
+    task automatic move_to(input real t);
+        real h, p, n, a, o, p2, n2, a2, o2, pm, nm, am, om, err, low, high, p0, o0, moved;
+        bit  progress;
+        while (state_time < t) begin
+            h = t - state_time;
+            if (h < 1e-16) begin
+                settle_sense(h);
+                state_time = t;
+                break;
+            end
+            if (linear_mode) begin
+                segment_at(state_time + h - seg_origin, p, n, a, o);
+                if (!segment_holds(p, n, o)) begin
+                    // last linear time, by bisection to a picosecond
+                    low  = state_time;
+                    high = state_time + h;
+                    while (high - low > shortest_s) begin
+                        segment_at(0.5 * (low + high) - seg_origin, p, n, a, o);
+                        if (segment_holds(p, n, o))
+                            low = 0.5 * (low + high);
+                        else
+                            high = 0.5 * (low + high);
+                    end
+                    segment_at(low - seg_origin, vp, vi, v1, vo);
+                    settle_sense(low - state_time);
+                    progress = low > state_time;
+                    state_time = low;
+                    update_scrs(state_time);
+                    step_s = 0.0;
+                    if (progress && can_segment(vp, vi, vo))
+                        start_segment();
+                    else begin
+                        linear_mode = 1'b0;
+                        step_s = 1e-11;
+                    end
+                end else begin
+                    vp = p;
+                    vi = n;
+                    v1 = a;
+                    vo = o;
+                    settle_sense(h);
+                    state_time = t;
+                end
+            end else begin
+                if (step_s < h)
+                    h = step_s;
+                p0 = vp;
+                o0 = vo;
+                stepped_move(state_time, h, vp, vi, v1, vo, p, n, a, o);
+                stepped_move(state_time, 0.5 * h, vp, vi, v1, vo, pm, nm, am, om);
+                stepped_move(state_time + 0.5 * h, 0.5 * h, pm, nm, am, om, p2, n2, a2, o2);
+                err = p2 - p;
+                if (err < 0.0)
+                    err = -err;
+                if (o2 - o > err)
+                    err = o2 - o;
+                if (o - o2 > err)
+                    err = o - o2;
+                if (err > tolerance_v && h > shortest_s) begin
+                    step_s = (0.5 * h > shortest_s) ? 0.5 * h : shortest_s;
+                end else begin
+                    vp = p2;
+                    vi = n2;
+                    v1 = a2;
+                    vo = o2;
+                    settle_sense(h);
+                    state_time = (t - state_time - h < 1e-16) ? t : state_time + h;
+                    update_scrs(state_time);
+                    // Wake times fall on whole picoseconds, so a step cut short by
+                    // that rounding still counts as a full one.
+                    if (err < 0.25 * tolerance_v && h > 0.5 * step_s && step_s < longest_s)
+                        step_s = 2.0 * step_s;
+
+                    // held outputs move by hold_v at most from one point to the next
+                    moved = $abs(p2 - p0) > $abs(o2 - o0) ? $abs(p2 - p0) : $abs(o2 - o0);
+                    if (moved > 0.5 * hold_v && step_s > h * hold_v / moved)
+                        step_s = h * hold_v / moved;
+                    if (can_segment(vp, vi, vo)) begin
+                        linear_mode = 1'b1;
+                        start_segment();
+                    end
+                end
+            end
+        end
+    endtask
+
+    // Time after state_time of the next point, 0 when the state needs none.
+    // Points are spaced so that the held outputs stay within hold_v of the
+    // state, and so that the midpoint of each interval stays within
+    // tolerance_v of the chord, for a reader that interpolates.
+    task automatic next_point(output real step);
+        real h, p0, n0, a0, o0, p1, n1, a1, o1, pm, nm, am, om, err;
+        bit  straight;
+        if (!linear_mode) begin
+            step = (step_s > shortest_s) ? step_s : shortest_s;
+            return;
+        end
+        segment_is_line(0.0, straight);
+        if (straight && seg_kind == 0 && source_slope == 0.0) begin
+            step = 0.0;
+            return;
+        end
+        h = (step_s > 0.0) ? 2.0 * step_s : 1e-6;
+        if (h > longest_s)
+            h = longest_s;
+        segment_at(state_time - seg_origin, p0, n0, a0, o0);
+        forever begin
+            segment_at(state_time + h - seg_origin, p1, n1, a1, o1);
+            segment_at(state_time + 0.5 * h - seg_origin, pm, nm, am, om);
+            err = $abs(om - 0.5 * (o0 + o1));
+            if ($abs(pm - 0.5 * (p0 + p1)) > err)
+                err = $abs(pm - 0.5 * (p0 + p1));
+            if ((err <= tolerance_v && $abs(o1 - o0) <= hold_v && $abs(p1 - p0) <= hold_v)
+                    || h <= shortest_s)
+                break;
+            h = 0.5 * h;
+        end
+        step_s = h;
+        step = h;
+    endtask
+
+    // ------------------------------------------------------------ operating point
+    task automatic operating_point();
+        source_ohm   = (pad_rs > 1e-3) ? pad_rs : 1e-3;
+        source_v     = pad;
+        source_slope = 0.0;
+        source_time  = 0.0;
+        supply_v     = vdd;
+        ground_v     = vss;
+        bias_a       = ibias;
+        down_on      = 1'b0;
+        up_on        = 1'b0;
+        vp = pad;
+        vi = pad;
+        solve_network(pad, 0.0, 0.0, vp, vi, vp, vi);
+        vo = transfer(vi);
+        v1 = vo;
+        sense_v = vdd;
+        state_time = 0.0;
+        step_s = 0.0;
+        linear_mode = can_segment(vp, vi, vo);
+        if (linear_mode)
+            start_segment();
+        else
+            step_s = 1e-11;
+    endtask
+
+    // ------------------------------------------------------------ scheduling
+    // Inputs are taken at every change; the timer wakes the model for the next
+    // point the state needs, and a change of input re-arms it.
+    real  wake_at = -1.0;   // ns, negative when idle
+    event rearm;
+
+    task automatic take_point(input bit inputs_changed);
+        real now, h;
+        now = $realtime * 1e-9;
+        if (!started) begin
+            operating_point();
+            started = 1'b1;
+        end else if (!inputs_changed) begin
+            move_to(now);
+        end else begin
+            move_to(now);
+            source_v     = pad + 0.0;
+            source_slope = pad_slope;
+            source_time  = now;
+            source_ohm   = (pad_rs > 1e-3) ? pad_rs : 1e-3;
+            supply_v     = vdd;
+            ground_v     = vss;
+            bias_a       = ibias;
+            update_scrs(now);
+            if (can_segment(vp, vi, vo)) begin
+                linear_mode = 1'b1;
+                step_s = 0.0;
+                start_segment();
+            end else begin
+                linear_mode = 1'b0;
+                step_s = 1e-11;
+            end
+        end
+        show();
+        next_point(h);
+        if (h > 0.0 && h < shortest_s)
+            h = shortest_s;
+        wake_at = (h > 0.0) ? 1e9 * (state_time + h) : -1.0;
+        -> rearm;
+    endtask
+
+    initial begin
+        pad_v = 0.0;
+        pad_i = 0.0;
+        out = 0.0;
+        settled = 0.0;
+        scr_down_on = 1'b0;
+        scr_up_on = 1'b0;
         #0;
-        advance();
+        #0;
+        take_point(1'b1);
+    end
+
+    always @(pad, pad_slope, pad_rs, vdd, vss, ibias)
+        if (started)
+            take_point(1'b1);
+
+    always begin : timer
+        if (wake_at < 0.0)
+            @(rearm);
+        else begin
+            fork : waiter
+                begin
+                    #((wake_at > $realtime) ? wake_at - $realtime : 0.0);
+                    wake_at = -1.0;
+                    take_point(1'b0);
+                    disable waiter;
+                end
+                begin
+                    @(rearm);
+                    disable waiter;
+                end
+            join
+        end
     end
 
 endmodule

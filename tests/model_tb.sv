@@ -33,33 +33,72 @@ module model_tb;
     endtask
 
     // ------------------------------------------------------------ transfer
-    // offset 2 mV at 1.5 V, gain 0.998, no leakage, diodes far off. Every
-    // instance sets what its checks rest on, since the defaults are the
-    // figures of a corner.
+    // offset 2 mV at 1.5 V, gain 0.998, no leakage, diodes far off, knees
+    // too small to matter inside the range. Every instance sets what its
+    // checks rest on, since the defaults are the figures of a corner.
     localparam real source_ohm = 10e3;
     localparam real c_pad      = 0.2e-12;
     localparam real c_int      = 0.3e-12;
     localparam real r_series   = 40e3;
     localparam real unity_hz   = 10e6;
-    localparam real margin_deg = 60.0;
+    localparam real pole_hz    = 60e6;
+    localparam real zero_hz    = 200e6;
+    localparam real rise       = 8e6;
+    localparam real fall       = 14e6;
 
-    real t_pad, t_pad_v, t_pad_i, t_out;
+    real t_pad, t_slope, t_pad_v, t_pad_i, t_out, t_settled;
     logic t_down, t_up;
+    integer t_points = 0;
     delta_guard #(
-        .time_step(10e-9), .offset_v(2e-3), .gain(0.998),
+        .offset_v(2e-3), .gain(0.998),
+        .out_low_v(0.03), .knee_low_v(1e-3), .out_high_drop_v(0.5), .knee_high_v(1e-3),
         .leak_floor_a(0.0), .leak_floor_s(0.0), .leak_hot_a(0.0), .leak_hot_s(0.0),
         .r_series_ohm(r_series), .c_pad_f(c_pad), .c_int_f(c_int),
-        .loop_unity_hz(unity_hz), .loop_margin_deg(margin_deg),
+        .loop_unity_hz(unity_hz), .loop_pole_hz(pole_hz), .loop_zero_hz(zero_hz),
+        .slew_rise(rise), .slew_fall(fall),
         .vss_diode_is_a(1e-20), .vdd_diode_is_a(1e-20),
         .clamp_up_is_a(1e-20), .clamp_down_is_a(1e-20)
     ) transfer (
-        .pad(t_pad), .pad_rs(source_ohm), .pad_v(t_pad_v), .pad_i(t_pad_i), .out(t_out),
-        .vdd(5.0), .vss(0.0), .ibias(10e-6), .scr_down_on(t_down), .scr_up_on(t_up)
+        .pad(t_pad), .pad_slope(t_slope), .pad_rs(source_ohm), .pad_v(t_pad_v),
+        .pad_i(t_pad_i), .out(t_out), .vdd(5.0), .vss(0.0), .ibias(10e-6),
+        .scr_down_on(t_down), .scr_up_on(t_up), .settled(t_settled)
     );
+    integer t_out_points = 0;
+    always @(t_out, t_pad_v)
+        t_points++;
+    always @(t_out)
+        t_out_points++;
+
+    // ------------------------------------------------------------ saturation
+    // A rounded ceiling 0.5 V under VDD and a floor 30 mV over VSS, each with
+    // a 20 mV knee, read with a stiff source past each end.
+    localparam real s_drop = 0.5;
+    localparam real s_low  = 0.03;
+    localparam real s_knee = 0.02;
+    real s_pad, s_pad_v, s_pad_i, s_out, s_settled;
+    logic s_down, s_up;
+    delta_guard #(
+        .offset_v(0.0), .gain(1.0), .out_low_v(s_low), .knee_low_v(s_knee),
+        .out_high_drop_v(s_drop), .knee_high_v(s_knee),
+        .leak_floor_a(0.0), .leak_floor_s(0.0), .leak_hot_a(0.0), .leak_hot_s(0.0),
+        .vss_diode_is_a(1e-20), .vdd_diode_is_a(1e-20),
+        .clamp_up_is_a(1e-20), .clamp_down_is_a(1e-20)
+    ) saturation (
+        .pad(s_pad), .pad_slope(0.0), .pad_rs(1.0), .pad_v(s_pad_v), .pad_i(s_pad_i),
+        .out(s_out), .vdd(5.0), .vss(0.0), .ibias(10e-6),
+        .scr_down_on(s_down), .scr_up_on(s_up), .settled(s_settled)
+    );
+
+    function automatic real rounded(input real v);
+        real floor_v, high;
+        high    = 5.0 - s_drop;
+        floor_v = s_low + s_knee * $ln(1.0 + $exp((v - s_low) / s_knee));
+        return high - s_knee * $ln(1.0 + $exp((high - floor_v) / s_knee));
+    endfunction
 
     // ------------------------------------------------------------ leakage
     // at 125 C and 85 C, read with a 1 ohm source
-    real l_pad, l_hot_v, l_hot_i, l_hot_out, l_warm_v, l_warm_i, l_warm_out;
+    real l_pad, l_hot_v, l_hot_i, l_hot_out, l_warm_v, l_warm_i, l_warm_out, l_hot_s, l_warm_s;
     logic l_hot_down, l_hot_up, l_warm_down, l_warm_up;
     localparam real floor_a  = 1e-11;
     localparam real hot_a    = -1e-9;
@@ -73,8 +112,9 @@ module model_tb;
         .vss_diode_is_a(1e-20), .vdd_diode_is_a(1e-20),
         .clamp_up_is_a(1e-20), .clamp_down_is_a(1e-20)
     ) leak_hot (
-        .pad(l_pad), .pad_rs(1.0), .pad_v(l_hot_v), .pad_i(l_hot_i), .out(l_hot_out),
-        .vdd(5.0), .vss(0.0), .ibias(10e-6), .scr_down_on(l_hot_down), .scr_up_on(l_hot_up)
+        .pad(l_pad), .pad_slope(0.0), .pad_rs(1.0), .pad_v(l_hot_v), .pad_i(l_hot_i),
+        .out(l_hot_out), .vdd(5.0), .vss(0.0), .ibias(10e-6),
+        .scr_down_on(l_hot_down), .scr_up_on(l_hot_up), .settled(l_hot_s)
     );
 
     delta_guard #(
@@ -84,23 +124,28 @@ module model_tb;
         .vss_diode_is_a(1e-20), .vdd_diode_is_a(1e-20),
         .clamp_up_is_a(1e-20), .clamp_down_is_a(1e-20)
     ) leak_warm (
-        .pad(l_pad), .pad_rs(1.0), .pad_v(l_warm_v), .pad_i(l_warm_i), .out(l_warm_out),
-        .vdd(5.0), .vss(0.0), .ibias(10e-6), .scr_down_on(l_warm_down), .scr_up_on(l_warm_up)
+        .pad(l_pad), .pad_slope(0.0), .pad_rs(1.0), .pad_v(l_warm_v), .pad_i(l_warm_i),
+        .out(l_warm_out), .vdd(5.0), .vss(0.0), .ibias(10e-6),
+        .scr_down_on(l_warm_down), .scr_up_on(l_warm_up), .settled(l_warm_s)
     );
 
     // ------------------------------------------------------------ clamp
-    // SCR diodes of 1e-15 A, n = 1, no series resistance; the secondary
-    // clamp is kept out of the way
-    real c_pad_src, c_pad_v, c_pad_i, c_out;
+    // SCR diodes of 1e-15 A, n = 1, and a well resistance of 1 kohm that
+    // halves at 1 mA; the secondary clamp is kept out of the way
+    localparam real well_ohm = 1e3;
+    real c_pad_src, c_pad_v, c_pad_i, c_out, c_settled;
     logic c_down, c_up;
     delta_guard #(
         .leak_floor_a(0.0), .leak_floor_s(0.0), .leak_hot_a(0.0), .leak_hot_s(0.0),
         .vss_diode_is_a(1e-15), .vss_diode_n(1.0), .vss_diode_rs_ohm(0.0),
+        .vss_diode_rwell_ohm(well_ohm), .vss_diode_iwell_a(1e-3),
         .vdd_diode_is_a(1e-15), .vdd_diode_n(1.0), .vdd_diode_rs_ohm(0.0),
+        .vdd_diode_rwell_ohm(well_ohm), .vdd_diode_iwell_a(1e-3),
         .clamp_up_is_a(1e-25), .clamp_down_is_a(1e-25)
     ) clamp (
-        .pad(c_pad_src), .pad_rs(1e3), .pad_v(c_pad_v), .pad_i(c_pad_i), .out(c_out),
-        .vdd(5.0), .vss(0.0), .ibias(10e-6), .scr_down_on(c_down), .scr_up_on(c_up)
+        .pad(c_pad_src), .pad_slope(0.0), .pad_rs(1e3), .pad_v(c_pad_v), .pad_i(c_pad_i),
+        .out(c_out), .vdd(5.0), .vss(0.0), .ibias(10e-6),
+        .scr_down_on(c_down), .scr_up_on(c_up), .settled(c_settled)
     );
 
     // ------------------------------------------------------------ SCRs
@@ -112,28 +157,28 @@ module model_tb;
     localparam real on_ohm    = 1.2;
     localparam real pulse_ohm = 1e3;
 
-    real d_pad, d_pad_v, d_pad_i, d_out;
+    real d_pad, d_pad_v, d_pad_i, d_out, d_settled;
     logic d_down, d_up;
     delta_guard #(
-        .time_step(1e-9),
         .scr_down_trigger_v(trigger_v), .scr_down_holding_v(holding_v),
         .scr_down_holding_a(holding_a), .scr_down_on_ohm(on_ohm),
-        .scr_up_trigger_v(100.0)
+        .scr_up_trigger_v(100.0), .scr_up_ramp_trigger_v(100.0)
     ) down (
-        .pad(d_pad), .pad_rs(pulse_ohm), .pad_v(d_pad_v), .pad_i(d_pad_i), .out(d_out),
-        .vdd(15.0), .vss(0.0), .ibias(10e-6), .scr_down_on(d_down), .scr_up_on(d_up)
+        .pad(d_pad), .pad_slope(0.0), .pad_rs(pulse_ohm), .pad_v(d_pad_v), .pad_i(d_pad_i),
+        .out(d_out), .vdd(15.0), .vss(0.0), .ibias(10e-6),
+        .scr_down_on(d_down), .scr_up_on(d_up), .settled(d_settled)
     );
 
-    real u_pad, u_pad_v, u_pad_i, u_out;
+    real u_pad, u_pad_v, u_pad_i, u_out, u_settled;
     logic u_down, u_up;
     delta_guard #(
-        .time_step(1e-9),
         .scr_up_trigger_v(trigger_v), .scr_up_holding_v(holding_v),
         .scr_up_holding_a(holding_a), .scr_up_on_ohm(on_ohm),
-        .scr_down_trigger_v(100.0)
+        .scr_down_trigger_v(100.0), .scr_up_ramp_trigger_v(100.0)
     ) up (
-        .pad(u_pad), .pad_rs(pulse_ohm), .pad_v(u_pad_v), .pad_i(u_pad_i), .out(u_out),
-        .vdd(5.0), .vss(-15.0), .ibias(10e-6), .scr_down_on(u_down), .scr_up_on(u_up)
+        .pad(u_pad), .pad_slope(0.0), .pad_rs(pulse_ohm), .pad_v(u_pad_v), .pad_i(u_pad_i),
+        .out(u_out), .vdd(5.0), .vss(-15.0), .ibias(10e-6),
+        .scr_down_on(u_down), .scr_up_on(u_up), .settled(u_settled)
     );
 
     // ------------------------------------------------------------ expected values
@@ -143,10 +188,13 @@ module model_tb;
         return holding_v + (current - holding_a) * on_ohm;
     endfunction
 
-    real lag, slope, expected, scale, onset, thermal;
+    real lag, slope, expected, scale, onset, thermal, t_first, t_second, v_first, t_start, source;
+    integer counted;
 
     initial begin
         t_pad = 0.5;
+        t_slope = 0.0;
+        s_pad = 1.0;
         l_pad = 2.0;
         c_pad_src = 2.5;
         d_pad = 1.5;
@@ -155,31 +203,81 @@ module model_tb;
         // settled transfer, both sides of the offset point
         #20000;
         check("transfer at 0.5 V", t_out, 0.5 + 2e-3 - 2e-3 * (0.5 - 1.5), 5e-6);
+
+        // a steady input schedules no work
+        counted = t_points;
+        #1000000;
+        check("points over 1 ms of steady input", t_points - counted, 0, 0);
+
+        // slewing: 0.5 V to 2.5 V in 1 ns, slope read between 1 V and 2 V
+        t_slope = 2.0e9;
+        #1;
         t_pad = 2.5;
+        t_slope = 0.0;
+        wait (t_out >= 1.0);
+        t_first = $realtime;
+        v_first = t_out;
+        wait (t_out >= 2.0);
+        t_second = $realtime;
+        check("rising slew", (t_out - v_first) / ((t_second - t_first) * 1e-9), rise, 0.02 * rise);
         #20000;
         check("transfer at 2.5 V", t_out, 2.5 + 2e-3 - 2e-3 * (2.5 - 1.5), 5e-6);
+        t_slope = -2.0e9;
+        #1;
+        t_pad = 0.5;
+        t_slope = 0.0;
+        wait (t_out <= 2.0);
+        t_first = $realtime;
+        v_first = t_out;
+        wait (t_out <= 1.0);
+        t_second = $realtime;
+        check("falling slew", (v_first - t_out) / ((t_second - t_first) * 1e-9), fall, 0.02 * fall);
+        #20000;
 
         // ramp at 10 mV/us: the lag is the slope times the source and series
-        // time constants and 1 / w0 of the closed loop
+        // time constants and 1 / wu of the closed loop, whose zero cancels
+        // out of the delay; the held output takes a point every hold_v
         slope = 1e4;
-        repeat (2000) begin
-            #10;
-            t_pad = t_pad - slope * 10e-9;
-        end
-        #1;
+        t_start = $realtime;
+        t_slope = slope;
+        #10000;
+        counted = t_out_points;
+        #10000;
+        check("points over 10 us of a settled ramp", t_out_points - counted, 150, 50);
+        @(t_out);
+        source = t_pad + slope * ($realtime - t_start) * 1e-9;
         lag = slope * (source_ohm * (c_pad + c_int) + r_series * c_int
-            + $sin(margin_deg * pi / 180.0) / (2.0 * pi * unity_hz));
-        expected = t_pad + 2e-3 - 2e-3 * (t_pad - 1.5) + 0.998 * lag;
+            + 1.0 / (2.0 * pi * unity_hz));
+        expected = source + 2e-3 - 2e-3 * (source - 1.5) - 0.998 * lag;
         check("ramp lag", t_out, expected, 0.02 * lag);
+        t_pad = source;
+        t_slope = 0.0;
+
+        // rounded floor and ceiling past each end
+        #20000;
+        check("transfer at 1 V", s_out, rounded(1.0), 1e-6);
+        s_pad = 4.5;
+        #20000;
+        check("knee at the ceiling", s_out, rounded(4.5), 1e-6);
+        s_pad = 5.2;
+        #20000;
+        check("saturated above the range", s_out, rounded(5.2), 1e-6);
+        s_pad = 0.03;
+        #20000;
+        check("knee at the floor", s_out, rounded(0.03), 1e-6);
+        s_pad = -0.3;
+        #20000;
+        check("floor below VSS", s_out, rounded(-0.3), 1e-6);
 
         // leakage, floor plus the hot part scaled by the activation energy
         check("leakage at 125 C", l_hot_i, floor_a + hot_a + hot_s * 2.0, 1e-13);
         scale = $exp(-ea / boltzmann * (1.0 / (85.0 + kelvin) - 1.0 / (125.0 + kelvin)));
         check("leakage at 85 C", l_warm_i, floor_a + scale * (hot_a + hot_s * 2.0), 1e-13);
 
-        // clamp onset: 1 mA through 1 kohm beyond each rail
+        // clamp at 1 mA through 1 kohm beyond each rail, half the well
+        // resistance in series
         thermal = boltzmann * (27.0 + kelvin);
-        onset = thermal * $ln(1e-3 / 1e-15);
+        onset = thermal * $ln(1e-3 / 1e-15) + 1e-3 * 0.5 * well_ohm;
         c_pad_src = 5.0 + onset + 1.0;
         #1000;
         check("clamp above VDD", c_pad_v - 5.0, onset, 2e-3);
@@ -194,7 +292,6 @@ module model_tb;
         c_pad_src = -0.3;
         #1000;
         check("no clamp 0.3 V below VSS", c_pad_i, 0.0, 1e-9);
-
         // scr_down: held off just below its trigger, fired at it, held above
         // the holding current and released below it
         d_pad = trigger_v - 0.3;

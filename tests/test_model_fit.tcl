@@ -17,43 +17,123 @@ check_error model_line_one_point   { model_fit::line {{1 2}} }
 check_error model_line_same_x      { model_fit::line {{1 2} {1 3}} }
 check_error model_line_garbled     { model_fit::line {{0 2} {1 nan} {2 3}} }
 
+# ---------------------------------------------------------------- linear system
+check model_solve_known_answer {
+    lassign [model_fit::solve {{0 2 1} {1 1 0} {3 0 2}} {4 3 10}] x y z
+    expr {[near $x 2.0 1e-12] && [near $y 1.0 1e-12] && [near $z 2.0 1e-12]}
+}
+check_error model_solve_singular { model_fit::solve {{1 2} {2 4}} {1 2} }
+check_error model_solve_short_row { model_fit::solve {{1 2} {3}} {1 2} }
+
+# ---------------------------------------------------------------- least squares
+# y = 3 exp(-0.5 x) on 20 points
+proc decay_errors {values} {
+    lassign $values amplitude rate
+    set errors {}
+    for {set x 0} {$x < 20} {incr x} {
+        lappend errors [expr {$amplitude * exp(-$rate * $x) - 3.0 * exp(-0.5 * $x)}]
+    }
+    return $errors
+}
+
+check model_least_squares_known_answer {
+    lassign [model_fit::least_squares decay_errors {1.0 0.1}] amplitude rate
+    expr {[near $amplitude 3.0 1e-6] && [near $rate 0.5 1e-7]}
+}
+
+check model_least_squares_bound {
+    lassign [model_fit::least_squares decay_errors {1.0 0.1} {-inf -inf} {inf 0.4}] amplitude rate
+    near $rate 0.4 1e-12
+}
+
+check_error model_least_squares_garbled_start {
+    model_fit::least_squares decay_errors {1.0 nan}
+}
+check_error model_least_squares_bad_bounds {
+    model_fit::least_squares decay_errors {1.0 0.1} {0} {inf inf}
+}
+
 # ---------------------------------------------------------------- transfer
-# out = in + 2 mV - 2 mV/V (in - 1.5) up to 4.2 V, then VDD; 30 mV floor
-proc transfer_rows {supply top} {
+# out from transfer_out over a pad sweep 1 V past each rail; IN_INT follows
+# the pad, held by the clamps 0.6 V past each rail
+set transfer_known [dict create offset_at_v 1.5 offset_v 2e-3 gain 0.998 \
+    out_low_v 0.03 knee_low_v 0.015 out_high_drop_v 0.45 knee_high_v 0.04]
+
+proc transfer_rows {parameters supply {bump_at {}} {bump 0.0}} {
     set rows {}
-    for {set step 0} {$step <= 100 * $supply} {incr step} {
+    for {set step -100} {$step <= 100 * $supply + 100} {incr step} {
         set pad [expr {$step / 100.0}]
-        set out [expr {$pad + 2e-3 - 2e-3 * ($pad - 1.5)}]
-        if {$pad > $top} {
-            set out $supply
+        set in [expr {min(max($pad, -0.6), $supply + 0.6)}]
+        set out [model_fit::transfer_out $in $parameters $supply]
+        if {$step eq $bump_at} {
+            set out [expr {$out + $bump}]
         }
-        lappend rows [list $pad [expr {max($out, 0.03)}]]
+        lappend rows [list $pad $in $out]
     }
     return $rows
 }
 
 check model_transfer_known_answer {
-    set result [model_fit::transfer [transfer_rows 5.0 4.2] 5.0]
-    expr {[near [dict get $result offset_v] 2e-3 1e-9]
-        && [near [dict get $result gain] 0.998 1e-9]
-        && [near [dict get $result out_low_v] 0.03 1e-12]
-        && [near [dict get $result common_mode_drop_v] 0.79 1e-9]}
+    set result [model_fit::transfer [transfer_rows $transfer_known 5.0] 5.0]
+    expr {[near [dict get $result offset_v] 2e-3 1e-6]
+        && [near [dict get $result gain] 0.998 1e-6]
+        && [near [dict get $result out_low_v] 0.03 1e-5]
+        && [relative [dict get $result knee_low_v] 0.015 1e-3]
+        && [near [dict get $result out_high_drop_v] 0.45 1e-5]
+        && [relative [dict get $result knee_high_v] 0.04 1e-3]}
 }
 
-check model_transfer_negative_offset {
+check model_transfer_other_corner {
+    set known [dict merge $transfer_known {offset_v -3e-3 out_low_v 0.05 knee_low_v 0.03
+        out_high_drop_v 0.2 knee_high_v 0.01}]
+    set result [model_fit::transfer [transfer_rows $known 4.5] 4.5]
+    expr {[near [dict get $result offset_v] -3e-3 1e-6]
+        && [near [dict get $result out_low_v] 0.05 1e-5]
+        && [relative [dict get $result knee_low_v] 0.03 1e-3]
+        && [near [dict get $result out_high_drop_v] 0.2 1e-5]
+        && [relative [dict get $result knee_high_v] 0.01 1e-3]}
+}
+
+check model_transfer_floor_and_ceiling {
+    set low  [model_fit::transfer_out -0.6 $transfer_known 5.0]
+    set high [model_fit::transfer_out 5.6 $transfer_known 5.0]
+    set middle [model_fit::transfer_out 1.5 $transfer_known 5.0]
+    expr {[near $low 0.03 1e-9] && [near $high 4.55 1e-6] && [near $middle 1.502 1e-9]}
+}
+
+check_error model_transfer_inside_rails {
     set rows {}
-    foreach row [transfer_rows 5.0 4.2] {
-        lassign $row pad out
-        lappend rows [list $pad [expr {$out - 4e-3}]]
+    foreach row [transfer_rows $transfer_known 5.0] {
+        if {[lindex $row 0] >= 0.0 && [lindex $row 0] <= 5.0} {
+            lappend rows $row
+        }
     }
-    near [dict get [model_fit::transfer $rows 5.0] offset_v] -2e-3 1e-6
-}
-
-check_error model_transfer_short_sweep {
-    model_fit::transfer [lrange [transfer_rows 5.0 4.2] 0 300] 5.0
+    model_fit::transfer $rows 5.0
 }
 check_error model_transfer_garbled {
-    model_fit::transfer [lreplace [transfer_rows 5.0 4.2] 150 150 {1.5 x}] 5.0
+    model_fit::transfer [lreplace [transfer_rows $transfer_known 5.0] 250 250 {1.5 1.5 x}] 5.0
+}
+check_error model_transfer_two_columns {
+    set rows {}
+    foreach row [transfer_rows $transfer_known 5.0] {
+        lappend rows [lrange $row 0 1]
+    }
+    model_fit::transfer $rows 5.0
+}
+
+# largest residual, with a 7 mV bump near each end and 3 mV in the middle
+check model_transfer_residual_worst_early_and_late {
+    set early [transfer_rows $transfer_known 5.0 -80 7e-3]
+    set early [lreplace $early 300 300 [list 2.0 2.0 [expr {[lindex $early 300 2] - 3e-3}]]]
+    set late [transfer_rows $transfer_known 5.0 580 -7e-3]
+    set late [lreplace $late 300 300 [list 2.0 2.0 [expr {[lindex $late 300 2] + 3e-3}]]]
+    lassign [model_fit::transfer_residual $early $transfer_known 5.0] early_v early_at
+    lassign [model_fit::transfer_residual $late $transfer_known 5.0] late_v late_at
+    expr {[near $early_v 7e-3 1e-12] && [near $early_at -0.6 1e-12]
+        && [near $late_v 7e-3 1e-12] && [near $late_at 5.6 1e-12]}
+}
+check_error model_transfer_residual_garbled {
+    model_fit::transfer_residual {{0 0 0.1} {1 1 nan}} $transfer_known 5.0
 }
 
 # ---------------------------------------------------------------- network
@@ -138,30 +218,75 @@ check_error model_leakage_garbled {
 }
 
 # ---------------------------------------------------------------- diode
-# 1e-15 A, n = 1.2, 2 ohm unless told, at 27 C
-proc diode_point {current {rs 2.0}} {
-    set thermal [expr {8.617333e-5 * 300.15}]
-    list $current [expr {1.2 * $thermal * log($current / 1e-15 + 1.0) + $rs * $current}]
+# 1e-15 A, n = 1.3, 2 ohm, a 600 ohm well giving way above 0.3 mA, at 27 C,
+# 5 points a decade from 1 uA to 100 mA
+set diode_known [dict create is_a 1e-15 n 1.3 rs_ohm 2.0 rwell_ohm 600.0 iwell_a 3e-4]
+
+proc diode_points {parameters temperature {from -6} {to -1}} {
+    set points {}
+    for {set step [expr {5 * $from}]} {$step <= 5 * $to} {incr step} {
+        set current [expr {pow(10.0, $step / 5.0)}]
+        lappend points [list $current [model_fit::diode_voltage $current $parameters $temperature]]
+    }
+    return $points
 }
 
 check model_diode_known_answer {
-    set result [model_fit::diode [list [diode_point 1e-6] [diode_point 1e-5] [diode_point 0.1]] 27]
-    expr {[relative [dict get $result is_a] 1e-15 1e-4]
-        && [near [dict get $result n] 1.2 1e-5]
-        && [near [dict get $result rs_ohm] 2.0 1e-4]}
+    set result [model_fit::diode [diode_points $diode_known 27] 27]
+    expr {[relative [dict get $result is_a] 1e-15 1e-3]
+        && [near [dict get $result n] 1.3 1e-4]
+        && [near [dict get $result rs_ohm] 2.0 1e-3]
+        && [relative [dict get $result rwell_ohm] 600.0 1e-4]
+        && [relative [dict get $result iwell_a] 3e-4 1e-4]}
 }
 
-check model_diode_two_points {
-    set result [model_fit::diode [list [diode_point 1e-6 0] [diode_point 1e-5 0]] 27]
-    expr {[near [dict get $result n] 1.2 1e-6] && [relative [dict get $result is_a] 1e-15 1e-6]
-        && [dict get $result rs_ohm] == 0.0}
+# a clamp diode without resistance, 0.1 uA to 100 uA at 125 C
+check model_diode_bare {
+    set known [dict create is_a 5e-15 n 1.08 rs_ohm 0.0 rwell_ohm 0.0 iwell_a 1e-5]
+    set points [diode_points $known 125 -7 -4]
+    set result [model_fit::diode $points 125]
+    lassign [model_fit::diode_residual $points $result 125] largest
+    expr {[relative [dict get $result is_a] 5e-15 1e-2] && [near [dict get $result n] 1.08 1e-4]
+        && $largest < 1e-6}
+}
+
+# the thermal voltage enters: points made at 125 C, read at 125 C and at 27 C
+check model_diode_temperature {
+    set hot  [model_fit::diode [diode_points $diode_known 125] 125]
+    set cold [model_fit::diode [diode_points $diode_known 125] 27]
+    expr {[near [dict get $hot n] 1.3 1e-4]
+        && [relative [dict get $cold n] [expr {1.3 * 398.15 / 300.15}] 1e-4]}
+}
+
+check model_diode_least_n {
+    set known [dict merge $diode_known {n 0.8}]
+    near [dict get [model_fit::diode [diode_points $known 27] 27] n] 1.0 1e-12
 }
 
 check_error model_diode_falling {
-    model_fit::diode [list [diode_point 1e-5] [diode_point 1e-6] [diode_point 0.1]] 27
+    set points [diode_points $diode_known 27]
+    model_fit::diode [concat [lrange $points 1 end] [lrange $points 0 0]] 27
+}
+check_error model_diode_few_points {
+    model_fit::diode [lrange [diode_points $diode_known 27] 0 4] 27
 }
 check_error model_diode_garbled {
-    model_fit::diode {{1e-6 0.6} {1e-5 abc}} 27
+    model_fit::diode [lreplace [diode_points $diode_known 27] 3 3 {4e-6 abc}] 27
+}
+
+# largest residual, with a 4 mV bump at 1 uA or at 100 mA and 2 mV at 1 mA
+check model_diode_residual_worst_low_and_high {
+    set points [diode_points $diode_known 27]
+    set middle [lindex $points 15]
+    set middle [list [lindex $middle 0] [expr {[lindex $middle 1] + 2e-3}]]
+    set low [lreplace $points 15 15 $middle]
+    set low [lreplace $low 0 0 [list 1e-6 [expr {[lindex $low 0 1] - 4e-3}]]]
+    set high [lreplace $points 15 15 $middle]
+    set high [lreplace $high end end [list 0.1 [expr {[lindex $high end 1] + 4e-3}]]]
+    lassign [model_fit::diode_residual $low $diode_known 27] low_v low_at
+    lassign [model_fit::diode_residual $high $diode_known 27] high_v high_at
+    expr {[near $low_v 4e-3 1e-12] && [near $low_at 1e-6 1e-18]
+        && [near $high_v 4e-3 1e-12] && [near $high_at 0.1 1e-15]}
 }
 
 # ---------------------------------------------------------------- SCR
@@ -173,6 +298,191 @@ check model_scr_known_answer {
 }
 check_error model_scr_missing {
     model_fit::scr {trigger_v 10.9 holding_v 3.2 holding_ma 1.0}
+}
+
+check model_scr_ramp_trigger {
+    set result [model_fit::scr {trigger_v 10.9 holding_v 3.2 holding_ma 1.0 on_v 4.6
+        trigger_ramp_v 5.885}]
+    expr {[near [dict get $result ramp_trigger_v] 5.885 1e-12]
+        && ![dict exists [model_fit::scr {trigger_v 10.9 holding_v 3.2 holding_ma 1.0
+            on_v 4.6}] ramp_trigger_v]}
+}
+check_error model_scr_ramp_garbled {
+    model_fit::scr {trigger_v 10.9 holding_v 3.2 holding_ma 1.0 on_v 4.6 trigger_ramp_v n/a}
+}
+
+# ---------------------------------------------------------------- slew
+# 0.5 V to 2.5 V at 8 V/us from 1 us and back at 14 V/us from 6 us, with
+# rounded corners of 20 ns that the 25 to 75 % window leaves out
+proc slew_rows {rise fall} {
+    set rows {}
+    set top [expr {1e-6 + 2.0 / $rise}]
+    set bottom [expr {6e-6 + 2.0 / $fall}]
+    for {set step 0} {$step <= 10000} {incr step} {
+        set time [expr {$step * 1e-9}]
+        if {$time < 1e-6} {
+            set value 0.5
+        } elseif {$time < $top} {
+            set value [expr {0.5 + $rise * ($time - 1e-6)}]
+        } elseif {$time < 6e-6} {
+            set value 2.5
+        } elseif {$time < $bottom} {
+            set value [expr {2.5 - $fall * ($time - 6e-6)}]
+        } else {
+            set value 0.5
+        }
+        lappend rows [list $time $value]
+    }
+    return $rows
+}
+
+check model_slew_known_answer {
+    set result [model_fit::slew [slew_rows 8e6 14e6] 1e-6 6e-6]
+    expr {[relative [dict get $result slew_rise] 8e6 1e-6]
+        && [relative [dict get $result slew_fall] 14e6 1e-6]}
+}
+
+check model_slew_fall_faster_or_slower {
+    set result [model_fit::slew [slew_rows 14e6 8e6] 1e-6 6e-6]
+    expr {[relative [dict get $result slew_rise] 14e6 1e-6]
+        && [relative [dict get $result slew_fall] 8e6 1e-6]}
+}
+
+check_error model_slew_no_step {
+    set rows {}
+    foreach row [slew_rows 8e6 14e6] {
+        lappend rows [list [lindex $row 0] 0.5]
+    }
+    model_fit::slew $rows 1e-6 6e-6
+}
+check_error model_slew_inverted {
+    set rows {}
+    foreach row [slew_rows 8e6 14e6] {
+        lappend rows [list [lindex $row 0] [expr {3.0 - [lindex $row 1]}]]
+    }
+    model_fit::slew $rows 1e-6 6e-6
+}
+check_error model_slew_garbled {
+    model_fit::slew [lreplace [slew_rows 8e6 14e6] 1100 1100 {1.1e-6 nan}] 1e-6 6e-6
+}
+check_error model_slew_short_run {
+    model_fit::slew [lrange [slew_rows 8e6 14e6] 0 5000] 1e-6 6e-6
+}
+
+# ---------------------------------------------------------------- loop
+# 10.7 MHz integrator, pole 8 MHz, zero 11.3 MHz, 40 points a decade from 1 kHz
+proc loop_rows {unity pole zero} {
+    set rows {}
+    for {set step 0} {$step <= 240} {incr step} {
+        set frequency [expr {1e3 * pow(10.0, $step / 40.0)}]
+        lappend rows [concat $frequency [model_fit::loop_gain $frequency $unity $pole $zero]]
+    }
+    return $rows
+}
+
+check model_loop_gain_integrator {
+    lassign [model_fit::loop_gain 1e6 1e7 1e20 1e20] real imaginary
+    expr {[near $real 0.0 1e-9] && [near $imaginary -10.0 1e-9]}
+}
+
+check model_loop_known_answer {
+    set result [model_fit::loop [loop_rows 10.7e6 8e6 11.3e6] 9.5e6]
+    expr {[relative [dict get $result loop_unity_hz] 10.7e6 1e-5]
+        && [relative [dict get $result loop_pole_hz] 8e6 1e-4]
+        && [relative [dict get $result loop_zero_hz] 11.3e6 1e-4]}
+}
+
+check model_loop_pole_above_zero {
+    set result [model_fit::loop [loop_rows 9e6 40e6 20e6] 9.5e6]
+    expr {[relative [dict get $result loop_unity_hz] 9e6 1e-5]
+        && [relative [dict get $result loop_pole_hz] 40e6 1e-4]
+        && [relative [dict get $result loop_zero_hz] 20e6 1e-4]}
+}
+
+check_error model_loop_no_window {
+    model_fit::loop [lrange [loop_rows 10.7e6 8e6 11.3e6] 0 100] 9.5e6
+}
+check_error model_loop_garbled {
+    model_fit::loop [lreplace [loop_rows 10.7e6 8e6 11.3e6] 200 200 {5e6 nan 1}] 9.5e6
+}
+check_error model_loop_negative_crossing {
+    model_fit::loop [loop_rows 10.7e6 8e6 11.3e6] -9.5e6
+}
+
+# T = wu / s closes to a pole at wu, whose delay is wu / (wu^2 + w^2)
+check model_loop_delay_known_answer {
+    set w [expr {2.0 * acos(-1) * 1e4}]
+    set unity [expr {2.0 * acos(-1) * 10e6}]
+    set expected [expr {$unity / ($unity * $unity + $w * $w)}]
+    expr {[relative [model_fit::closed_loop_delay [loop_rows 10e6 1e20 1e20] 1e4] $expected 1e-5]
+        && [relative [model_fit::loop_delay {loop_unity_hz 10e6 loop_pole_hz 1e20
+            loop_zero_hz 1e20} 1e4] $expected 1e-5]}
+}
+
+check model_loop_delay_between_rows {
+    set rows [loop_rows 20e6 30e6 1e9]
+    relative [model_fit::closed_loop_delay $rows 1.2e4]         [model_fit::loop_delay {loop_unity_hz 20e6 loop_pole_hz 30e6 loop_zero_hz 1e9} 1.2e4] 1e-4
+}
+
+check_error model_loop_delay_outside {
+    model_fit::closed_loop_delay [loop_rows 10e6 1e20 1e20] 10.0
+}
+check_error model_loop_delay_garbled {
+    model_fit::closed_loop_delay {{9e3 1 -1000} {1e4 {} -900} {1.1e4 1 -800}} 1e4
+}
+
+# ---------------------------------------------------------------- supply sense
+# the lag from 0 to 5 V after 1 us, 5.5 us, on a 20 ns grid
+proc lag_rows {tau length} {
+    set rows {}
+    for {set step 0} {$step <= $length / 20e-9} {incr step} {
+        set time [expr {$step * 20e-9}]
+        set value [expr {$time < 1e-6 ? 0.0 : 5.0 * (1.0 - exp(-($time - 1e-6) / $tau))}]
+        lappend rows [list $time $value]
+    }
+    return $rows
+}
+
+check model_lag_known_answer {
+    relative [model_fit::lag_time_constant [lag_rows 5.5e-6 60e-6] 1e-6] 5.5e-6 2e-3
+}
+check model_lag_slower {
+    relative [model_fit::lag_time_constant [lag_rows 11e-6 120e-6] 1e-6] 11e-6 2e-3
+}
+check_error model_lag_short_run {
+    model_fit::lag_time_constant [lag_rows 5.5e-6 20e-6] 1e-6
+}
+check_error model_lag_garbled {
+    model_fit::lag_time_constant [lreplace [lag_rows 5.5e-6 60e-6] 100 100 {2e-6 -}] 1e-6
+}
+
+# an inverse that falls through half the supply at 0.7 of it
+proc switch_rows {supply fraction} {
+    set rows {}
+    for {set step 0} {$step <= 1000} {incr step} {
+        set settled [expr {$supply * $step / 1000.0}]
+        set inverse [expr {0.5 * $supply * (1.0 - tanh(($settled - $fraction * $supply) / 0.05))}]
+        lappend rows [list $settled $inverse]
+    }
+    return $rows
+}
+
+check model_switch_known_answer {
+    expr {[near [model_fit::switch_fraction [switch_rows 5.0 0.7] 5.0] 0.7 1e-6]
+        && [near [model_fit::switch_fraction [switch_rows 4.5 0.75] 4.5] 0.75 1e-6]}
+}
+check_error model_switch_never {
+    model_fit::switch_fraction [switch_rows 5.0 1.5] 5.0
+}
+check_error model_switch_starts_low {
+    set rows {}
+    foreach row [switch_rows 5.0 0.7] {
+        lappend rows [list [lindex $row 0] [expr {5.0 - [lindex $row 1]}]]
+    }
+    model_fit::switch_fraction $rows 5.0
+}
+check_error model_switch_garbled {
+    model_fit::switch_fraction [lreplace [switch_rows 5.0 0.7] 10 10 {0.05}] 5.0
 }
 
 # ---------------------------------------------------------------- agreement

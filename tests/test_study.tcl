@@ -66,3 +66,99 @@ check_error study_garbled_bound {
 check_error study_margin_without_bound {
     study::margin 1.0 {{} {}}
 }
+
+# ---------------------------------------------------------------- own runs
+set study_copy [file join $::scratch study_copy]
+file delete -force $study_copy
+file mkdir [file join $study_copy benches]
+write_file [file join $study_copy benches sine.spice] [join {
+    "sine of a test"
+    ".include ip/top.spice"
+    ".include /abs/lib.spice"
+    ".param sine_periods = 2"
+    "vsrc src 0 sin(0 1 10k)"
+    ".end"
+} \n]
+
+check study_deck_text {
+    set lines [split [study::deck_text $study_copy benches/sine.spice /h/header.spice \
+        /h/cells.spice {".param sine_periods = 2" ".param sine_periods = 100"}] \n]
+    expr {[lindex $lines 0] eq "sine of a test"
+        && [lindex $lines 1] eq ".include /h/header.spice"
+        && [lindex $lines 2] eq ".include /h/cells.spice"
+        && [lindex $lines 3] eq ".include [file join $study_copy ip top.spice]"
+        && [lindex $lines 4] eq ".include /abs/lib.spice"
+        && [lindex $lines 5] eq ".param sine_periods = 100"}
+}
+
+check_error study_deck_line_missing {
+    study::deck_text $study_copy benches/sine.spice /h/header.spice /h/cells.spice \
+        {".param sine_periods = 3" ".param sine_periods = 100"}
+}
+
+check_error study_deck_line_twice {
+    write_file [file join $study_copy benches twice.spice] \
+        "title\n.param sine_periods = 2\n.param sine_periods = 2\n.end\n"
+    study::deck_text $study_copy benches/twice.spice /h/header.spice /h/cells.spice \
+        {".param sine_periods = 2" ".param sine_periods = 100"}
+}
+
+check study_clean_log {
+    study::check_log "Circuit: test\nNo. of Data Rows : 361\n" test
+    expr 1
+}
+check_error study_log_error {
+    study::check_log "Circuit: test\nError: unknown subckt: xdut\n" test
+}
+check_error study_log_timestep {
+    study::check_log "doAnalyses: TRAN:  Timestep too small; time = 1e-06\n" test
+}
+
+check study_end_reached {
+    study::check_end [write_file [file join $::scratch study_end.txt] \
+        "time out\n0 1\n1e-3 1\n2e-3 1\n"] 2e-3
+    expr 1
+}
+check_error study_end_early {
+    study::check_end [write_file [file join $::scratch study_early.txt] \
+        "time out\n0 1\n1e-3 1\n"] 2e-3
+}
+check_error study_end_no_time {
+    study::check_end [write_file [file join $::scratch study_no_time.txt] \
+        "t out\n0 1\n2e-3 1\n"] 2e-3
+}
+check_error study_end_missing {
+    study::check_end [file join $::scratch study_none.txt] 2e-3
+}
+
+# ---------------------------------------------------------------- timed runs
+check study_timed_ngspice {
+    set folder [file join $::scratch study_ngspice]
+    file delete -force $folder
+    file mkdir $folder
+    write_file [file join $folder run.sp] \
+        "rc\nv1 a 0 pwl(0 0 1u 1)\nr1 a b 1k\nc1 b 0 1n\n.control\ntran 10n 2u\nwrdata rc.txt v(b)\n.endc\n.end\n"
+    expr {[study::timed_ngspice $::root $folder] > 0}
+}
+check_error study_timed_ngspice_error {
+    set folder [file join $::scratch study_ngspice_error]
+    file delete -force $folder
+    file mkdir $folder
+    write_file [file join $folder run.sp] \
+        "rc\nv1 a 0 1\nxr1 a b nothing\n.control\ntran 10n 2u\n.endc\n.end\n"
+    study::timed_ngspice $::root $folder
+}
+
+set study_vvp [file join $::scratch study_vvp]
+file delete -force $study_vvp
+file mkdir $study_vvp
+write_file [file join $study_vvp done.sv] \
+    "module done; initial begin \$display(\"speed_case: done\"); \$finish; end endmodule\n"
+exec iverilog -g2012 -o [file join $study_vvp done.vvp] [file join $study_vvp done.sv]
+
+check study_timed_vvp {
+    expr {[study::timed_vvp $study_vvp done.vvp +case=1 "speed_case: done"] > 0}
+}
+check_error study_timed_vvp_not_done {
+    study::timed_vvp $study_vvp done.vvp +case=1 "other_case: done"
+}

@@ -48,44 +48,289 @@ proc model_fit::line {points} {
     return [list [expr {$my - $slope * $mx}] $slope]
 }
 
-# ---------------------------------------------------------------- transfer
-# rows are {pad out} from 0 V to the supply. The offset is taken at
-# offset_at on the line fitted over the input range. The top of the common-mode
-# range is the first pad voltage above it where the output leaves that line by
-# more than departure.
-proc model_fit::transfer {rows supply {low 0.3} {high 2.7} {offset_at 1.5} {departure 0.01}} {
-    set inside {}
-    set out_min inf
-    foreach row $rows {
-        lassign $row pad out
-        finite $pad "pad voltage"
-        finite $out "output"
-        if {$pad >= $low - 1e-9 && $pad <= $high + 1e-9} {
-            lappend inside [list $pad $out]
+# ---------------------------------------------------------------- linear system
+# Gaussian elimination with partial pivoting; matrix is a list of rows.
+proc model_fit::solve {matrix vector} {
+    set size [llength $vector]
+    if {$size == 0 || [llength $matrix] != $size} {
+        error "a system of [llength $matrix] rows and $size right-hand values"
+    }
+    set rows {}
+    foreach row $matrix value $vector {
+        if {[llength $row] != $size} {
+            error "matrix row '$row' is not $size long"
         }
-        set out_min [expr {min($out_min, $out)}]
+        set extended {}
+        foreach entry [concat $row [list $value]] {
+            lappend extended [expr {double([finite $entry "a matrix entry"])}]
+        }
+        lappend rows $extended
+    }
+
+    # elimination
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        set largest 0.0
+        for {set index $column} {$index < $size} {incr index} {
+            set magnitude [expr {abs([lindex $rows $index $column])}]
+            if {$magnitude > $largest} {
+                set largest $magnitude
+                set pivot $index
+            }
+        }
+        if {$largest == 0.0} {
+            error "singular system of $size equations"
+        }
+        set head [lindex $rows $pivot]
+        lset rows $pivot [lindex $rows $column]
+        lset rows $column $head
+        for {set index [expr {$column + 1}]} {$index < $size} {incr index} {
+            set row [lindex $rows $index]
+            set factor [expr {[lindex $row $column] / [lindex $head $column]}]
+            set reduced {}
+            foreach a $row b $head {
+                lappend reduced [expr {$a - $factor * $b}]
+            }
+            lset rows $index $reduced
+        }
+    }
+
+    # back substitution
+    set solution [lrepeat $size 0.0]
+    for {set index [expr {$size - 1}]} {$index >= 0} {incr index -1} {
+        set row [lindex $rows $index]
+        set sum [lindex $row $size]
+        for {set column [expr {$index + 1}]} {$column < $size} {incr column} {
+            set sum [expr {$sum - [lindex $row $column] * [lindex $solution $column]}]
+        }
+        lset solution $index [expr {$sum / [lindex $row $index]}]
+    }
+    return $solution
+}
+
+# ---------------------------------------------------------------- least squares
+proc model_fit::sum_squares {errors} {
+    if {[llength $errors] == 0} {
+        error "no residuals"
+    }
+    set sum 0.0
+    foreach value $errors {
+        finite $value "a residual"
+        set sum [expr {$sum + $value * $value}]
+    }
+    return $sum
+}
+
+proc model_fit::bounded {parameters lower upper} {
+    set result {}
+    foreach value $parameters low $lower high $upper {
+        lappend result [expr {min(max($value, $low), $high)}]
+    }
+    return $result
+}
+
+# Levenberg-Marquardt on the residuals that {*}$residuals PARAMETERS returns,
+# each parameter held within lower and upper (empty lists for none). The
+# Jacobian is taken by forward differences, each step 1e-7 of its parameter
+# and never below 1e-7.
+proc model_fit::least_squares {residuals start {lower {}} {upper {}} {rounds 300}} {
+    set count [llength $start]
+    if {$count == 0} {
+        error "nothing to fit"
+    }
+    if {$lower eq {}} {
+        set lower [lrepeat $count -inf]
+    }
+    if {$upper eq {}} {
+        set upper [lrepeat $count inf]
+    }
+    if {[llength $lower] != $count || [llength $upper] != $count} {
+        error "bounds for [llength $lower] and [llength $upper] of $count parameters"
+    }
+    foreach value $start {
+        finite $value "a start value"
+    }
+    set parameters [bounded $start $lower $upper]
+    set errors [{*}$residuals $parameters]
+    set cost [sum_squares $errors]
+    set damping 1e-3
+
+    for {set round 0} {$round < $rounds} {incr round} {
+        # Jacobian, one column a parameter
+        set columns {}
+        for {set index 0} {$index < $count} {incr index} {
+            set value [lindex $parameters $index]
+            set step [expr {1e-7 * max(abs($value), 1.0)}]
+            if {$value + $step > [lindex $upper $index]} {
+                set step [expr {-$step}]
+            }
+            set moved [lreplace $parameters $index $index [expr {$value + $step}]]
+            set column {}
+            foreach shifted [{*}$residuals $moved] base $errors {
+                lappend column [expr {($shifted - $base) / $step}]
+            }
+            lappend columns $column
+        }
+
+        # normal equations
+        set normal {}
+        set gradient {}
+        set largest 0.0
+        foreach first $columns {
+            set row {}
+            foreach second $columns {
+                set sum 0.0
+                foreach a $first b $second {
+                    set sum [expr {$sum + $a * $b}]
+                }
+                lappend row $sum
+            }
+            set sum 0.0
+            foreach a $first value $errors {
+                set sum [expr {$sum + $a * $value}]
+            }
+            lappend normal $row
+            lappend gradient [expr {-$sum}]
+        }
+        for {set index 0} {$index < $count} {incr index} {
+            set largest [expr {max($largest, [lindex $normal $index $index])}]
+        }
+        if {$largest == 0.0} {
+            break
+        }
+
+        # damped steps until the cost falls
+        set improved 0
+        while {$damping < 1e12} {
+            set damped $normal
+            for {set index 0} {$index < $count} {incr index} {
+                set diagonal [lindex $normal $index $index]
+                lset damped $index $index [expr {$diagonal
+                    + $damping * max($diagonal, 1e-12 * $largest)}]
+            }
+            set step [solve $damped $gradient]
+            set trial {}
+            foreach value $parameters change $step {
+                lappend trial [expr {$value + $change}]
+            }
+            set trial [bounded $trial $lower $upper]
+            if {[catch {sum_squares [set trial_errors [{*}$residuals $trial]]} trial_cost]} {
+                set trial_cost inf
+            }
+            if {$trial_cost < $cost} {
+                set improved 1
+                break
+            }
+            set damping [expr {4.0 * $damping}]
+        }
+        if {!$improved} {
+            break
+        }
+        set gain [expr {$cost - $trial_cost}]
+        set parameters $trial
+        set errors $trial_errors
+        set cost $trial_cost
+        set damping [expr {max($damping / 3.0, 1e-12)}]
+        if {$gain <= 1e-14 * $cost || $cost == 0.0} {
+            break
+        }
+    }
+    return $parameters
+}
+
+# ---------------------------------------------------------------- transfer
+# rows are {pad in_int out} with the pad swept from more than beyond below
+# VSS to more than beyond above the supply. Gain and offset come from the
+# line of out against IN_INT over low to high, with the offset taken at
+# offset_at. The soft floor and the soft ceiling of transfer_out are then
+# fitted over the whole sweep.
+proc model_fit::softplus {x} {
+    expr {max($x, 0.0) + log(1.0 + exp(-abs($x)))}
+}
+
+proc model_fit::transfer_out {in parameters supply} {
+    foreach name {offset_at_v offset_v gain out_low_v knee_low_v out_high_drop_v knee_high_v} {
+        set $name [dict get $parameters $name]
+    }
+    set line [expr {$in + $offset_v + ($gain - 1.0) * ($in - $offset_at_v)}]
+    set bottom [expr {$out_low_v
+        + $knee_low_v * [softplus [expr {($line - $out_low_v) / $knee_low_v}]]}]
+    set high [expr {$supply - $out_high_drop_v}]
+    expr {$high - $knee_high_v * [softplus [expr {($high - $bottom) / $knee_high_v}]]}
+}
+
+proc model_fit::transfer_errors {rows fixed supply values} {
+    lassign $values out_low log_knee_low drop log_knee_high
+    set parameters [dict merge $fixed [dict create out_low_v $out_low \
+        knee_low_v [expr {exp($log_knee_low)}] out_high_drop_v $drop \
+        knee_high_v [expr {exp($log_knee_high)}]]]
+    set errors {}
+    foreach row $rows {
+        lassign $row pad in out
+        lappend errors [expr {[transfer_out $in $parameters $supply] - $out}]
+    }
+    return $errors
+}
+
+proc model_fit::transfer {rows supply {low 0.3} {high 2.7} {offset_at 1.5} {beyond 0.95}} {
+    set inside {}
+    foreach row $rows {
+        if {[llength $row] != 3} {
+            error "transfer row '$row' is not pad, IN_INT, out"
+        }
+        lassign $row pad in out
+        finite $pad "pad voltage"
+        finite $in "IN_INT voltage"
+        finite $out "output"
+        if {$in >= $low - 1e-9 && $in <= $high + 1e-9} {
+            lappend inside [list $in $out]
+        }
     }
     if {[llength $inside] < 10} {
         error "the sweep holds [llength $inside] points inside $low to $high V"
     }
     set first [lindex $rows 0 0]
     set last  [lindex $rows end 0]
-    if {$first > 0.05 || $last < $supply - 0.05} {
-        error "the sweep runs from $first to $last V, not over the supply"
+    if {$first > -$beyond || $last < $supply + $beyond} {
+        error "the sweep runs from $first to $last V, not $beyond V past each rail"
     }
     lassign [line $inside] intercept gain
+    set fixed [dict create offset_at_v $offset_at gain $gain \
+        offset_v [expr {$intercept + $gain * $offset_at - $offset_at}]]
 
-    set top $last
+    set out_min inf
+    set out_max -inf
     foreach row $rows {
-        lassign $row pad out
-        if {$pad > $high && abs($out - $intercept - $gain * $pad) > $departure} {
-            set top $pad
-            break
+        set out_min [expr {min($out_min, [lindex $row 2])}]
+        set out_max [expr {max($out_max, [lindex $row 2])}]
+    }
+    set start [list $out_min [expr {log(0.02)}] [expr {$supply - $out_max}] [expr {log(0.02)}]]
+    set lower [list -1.0 [expr {log(1e-4)}] -1.0 [expr {log(1e-4)}]]
+    set upper [list $supply 0.0 $supply 0.0]
+    lassign [least_squares [list model_fit::transfer_errors $rows $fixed $supply] \
+        $start $lower $upper] out_low log_knee_low drop log_knee_high
+    dict merge $fixed [dict create out_low_v $out_low knee_low_v [expr {exp($log_knee_low)}] \
+        out_high_drop_v $drop knee_high_v [expr {exp($log_knee_high)}]]
+}
+
+# Largest |model - out| over the rows, and the IN_INT voltage where it is.
+proc model_fit::transfer_residual {rows parameters supply} {
+    set largest -1.0
+    set where {}
+    foreach row $rows {
+        lassign $row pad in out
+        finite $in "IN_INT voltage"
+        finite $out "output"
+        set error [expr {abs([transfer_out $in $parameters $supply] - $out)}]
+        if {$error > $largest} {
+            set largest $error
+            set where $in
         }
     }
-    set at_out [expr {$intercept + $gain * $offset_at}]
-    return [dict create offset_v [expr {$at_out - $offset_at}] gain $gain \
-        out_low_v $out_min common_mode_drop_v [expr {$supply - $top}]]
+    if {$where eq {}} {
+        error "no transfer rows"
+    }
+    list $largest $where
 }
 
 # ---------------------------------------------------------------- input network
@@ -172,18 +417,110 @@ proc model_fit::leakage {curves supply} {
 }
 
 # ---------------------------------------------------------------- diode
-# points are {current voltage} pairs in rising current: two low ones on the
-# exponential, and a third high one that shows the series resistance, which
-# is zero without it.
-proc model_fit::diode {points temperature} {
+# v = n vt ln(1 + i / is) + i (rs + rwell / (1 + i / iwell)), where the well
+# resistance rwell gives way above iwell. For fixed is and iwell the voltage
+# is linear in n, rs and rwell, so a grid over is and iwell with those three
+# by least squares (none negative) gives the start of the full fit.
+proc model_fit::thermal_voltage {temperature} {
     variable boltzmann_ev
     variable kelvin
-    if {[llength $points] != 2 && [llength $points] != 3} {
-        error "a diode needs two or three points, got [llength $points]"
+    expr {$boltzmann_ev * ($temperature + $kelvin)}
+}
+
+proc model_fit::diode_voltage {current parameters temperature} {
+    foreach name {is_a n rs_ohm rwell_ohm iwell_a} {
+        set $name [dict get $parameters $name]
     }
+    expr {$n * [thermal_voltage $temperature] * log(1.0 + $current / $is_a)
+        + $current * ($rs_ohm + $rwell_ohm / (1.0 + $current / $iwell_a))}
+}
+
+proc model_fit::diode_errors {points temperature values} {
+    lassign $values log_is n rs rwell log_iwell
+    set parameters [dict create is_a [expr {exp($log_is)}] n $n rs_ohm $rs \
+        rwell_ohm $rwell iwell_a [expr {exp($log_iwell)}]]
+    set errors {}
+    foreach point $points {
+        lassign $point current voltage
+        lappend errors [expr {[diode_voltage $current $parameters $temperature] - $voltage}]
+    }
+    return $errors
+}
+
+# n, rs and rwell for fixed is and iwell, rs and rwell never negative;
+# returns {cost n rs rwell}, with an infinite cost where n is below least_n.
+proc model_fit::diode_linear {points thermal is iwell least_n} {
+    set best [list inf 0.0 0.0 0.0]
+    foreach free {{1 1} {1 0} {0 1} {0 0}} {
+        lassign $free use_rs use_rwell
+        set rows {}
+        foreach point $points {
+            lassign $point current voltage
+            set row [list [expr {$thermal * log(1.0 + $current / $is)}]]
+            if {$use_rs} {
+                lappend row $current
+            }
+            if {$use_rwell} {
+                lappend row [expr {$current / (1.0 + $current / $iwell)}]
+            }
+            lappend rows [list $row $voltage]
+        }
+        set size [llength [lindex $rows 0 0]]
+        set normal [lrepeat $size [lrepeat $size 0.0]]
+        set right [lrepeat $size 0.0]
+        foreach entry $rows {
+            lassign $entry row voltage
+            for {set i 0} {$i < $size} {incr i} {
+                lset right $i [expr {[lindex $right $i] + [lindex $row $i] * $voltage}]
+                for {set j 0} {$j < $size} {incr j} {
+                    lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $row $i] * [lindex $row $j]}]
+                }
+            }
+        }
+        if {[catch {solve $normal $right} solution]} {
+            continue
+        }
+        set n [lindex $solution 0]
+        set rs 0.0
+        set rwell 0.0
+        set next 1
+        if {$use_rs} {
+            set rs [lindex $solution $next]
+            incr next
+        }
+        if {$use_rwell} {
+            set rwell [lindex $solution $next]
+        }
+        if {$n < $least_n || $rs < 0.0 || $rwell < 0.0} {
+            continue
+        }
+        set cost 0.0
+        foreach point $points {
+            lassign $point current voltage
+            set error [expr {$n * $thermal * log(1.0 + $current / $is)
+                + $current * ($rs + $rwell / (1.0 + $current / $iwell)) - $voltage}]
+            set cost [expr {$cost + $error * $error}]
+        }
+        if {$cost < [lindex $best 0]} {
+            set best [list $cost $n $rs $rwell]
+        }
+    }
+    return $best
+}
+
+# points are {current voltage} pairs in rising current, at least six. The
+# emission coefficient is held within least_n to most_n.
+proc model_fit::diode {points temperature {least_n 1.0} {most_n 4.0}} {
+    if {[llength $points] < 6} {
+        error "a diode needs six points or more, got [llength $points]"
+    }
+    finite $temperature "temperature"
     set last_current 0.0
     set last_voltage -inf
     foreach point $points {
+        if {[llength $point] != 2} {
+            error "diode point '$point' is not current, voltage"
+        }
         lassign $point current voltage
         finite $current "a diode current"
         finite $voltage "a diode voltage"
@@ -196,36 +533,66 @@ proc model_fit::diode {points temperature} {
         set last_current $current
         set last_voltage $voltage
     }
-    lassign [lindex $points 0] i1 v1
-    lassign [lindex $points 1] i2 v2
-    set thermal [expr {$boltzmann_ev * ($temperature + $kelvin)}]
+    set thermal [thermal_voltage $temperature]
+    set low  [lindex $points 0 0]
+    set high [lindex $points end 0]
 
-    # The low points are corrected for the drop across rs, which the high
-    # point gives; five rounds settle it to far below a microvolt.
-    set rs 0.0
-    for {set round 0} {$round < 5} {incr round} {
-        set n [expr {(($v2 - $i2 * $rs) - ($v1 - $i1 * $rs)) / ($thermal * log($i2 / $i1))}]
-        if {$n < 0.5 || $n > 4.0} {
-            error "emission coefficient $n is outside 0.5 to 4"
+    # grid start, 4 steps a decade
+    set best [list inf]
+    set log_is_top [expr {log($low)}]
+    for {set log_is [expr {log(1e-24)}]} {$log_is <= $log_is_top} {set log_is [expr {$log_is + 0.25 * log(10.0)}]} {
+        for {set log_iwell [expr {log($low) - log(10.0)}]} {$log_iwell <= log($high) + log(10.0)} \
+                {set log_iwell [expr {$log_iwell + 0.25 * log(10.0)}]} {
+            lassign [diode_linear $points $thermal [expr {exp($log_is)}] [expr {exp($log_iwell)}] \
+                $least_n] cost n rs rwell
+            if {$cost < [lindex $best 0]} {
+                set best [list $cost $log_is $n $rs $rwell $log_iwell]
+            }
         }
-        set is [expr {$i1 / (exp(($v1 - $i1 * $rs) / ($n * $thermal)) - 1.0)}]
-        if {[llength $points] == 2} {
-            break
-        }
-        lassign [lindex $points 2] i3 v3
-        set rs [expr {max(0.0, ($v3 - $n * $thermal * log($i3 / $is + 1.0)) / $i3)}]
     }
-    return [dict create is_a $is n $n rs_ohm $rs]
+    if {[lindex $best 0] == inf} {
+        error "no exponential fits the diode points"
+    }
+
+    set start [lrange $best 1 end]
+    set lower [list -inf $least_n 0.0 0.0 [expr {log($low) - 3.0 * log(10.0)}]]
+    set upper [list [expr {log($high)}] $most_n inf inf [expr {log($high) + 3.0 * log(10.0)}]]
+    lassign [least_squares [list model_fit::diode_errors $points $temperature] \
+        $start $lower $upper] log_is n rs rwell log_iwell
+    dict create is_a [expr {exp($log_is)}] n $n rs_ohm $rs rwell_ohm $rwell \
+        iwell_a [expr {exp($log_iwell)}]
+}
+
+# Largest |model - v| over the points, and the current where it is.
+proc model_fit::diode_residual {points parameters temperature} {
+    set largest -1.0
+    set where {}
+    foreach point $points {
+        lassign $point current voltage
+        finite $current "a diode current"
+        finite $voltage "a diode voltage"
+        set error [expr {abs([diode_voltage $current $parameters $temperature] - $voltage)}]
+        if {$error > $largest} {
+            set largest $error
+            set where $current
+        }
+    }
+    if {$where eq {}} {
+        error "no diode points"
+    }
+    list $largest $where
 }
 
 # ---------------------------------------------------------------- SCR
 # From the snapback figures: the on-state line through the holding point and
-# the on-voltage at on_current.
+# the on-voltage at on_current. A trigger_ramp_v figure, where the bench
+# gives one, is passed on as ramp_trigger_v.
 proc model_fit::scr {figures {on_current 1.2}} {
     foreach name {trigger_v holding_v holding_ma on_v} {
         if {![dict exists $figures $name]} {
             error "snapback figures lack $name"
         }
+        finite [dict get $figures $name] $name
     }
     set holding_a [expr {1e-3 * [dict get $figures holding_ma]}]
     set on_ohm [expr {([dict get $figures on_v] - [dict get $figures holding_v])
@@ -233,8 +600,284 @@ proc model_fit::scr {figures {on_current 1.2}} {
     if {$on_ohm <= 0} {
         error "on-state resistance $on_ohm ohm is not positive"
     }
-    return [dict create trigger_v [dict get $figures trigger_v] \
+    set result [dict create trigger_v [dict get $figures trigger_v] \
         holding_v [dict get $figures holding_v] holding_a $holding_a on_ohm $on_ohm]
+    if {[dict exists $figures trigger_ramp_v]} {
+        set ramp [finite [dict get $figures trigger_ramp_v] trigger_ramp_v]
+        if {$ramp <= 0} {
+            error "ramp trigger $ramp V is not positive"
+        }
+        dict set result ramp_trigger_v $ramp
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------- waveforms
+# rows are {time value} in rising time.
+proc model_fit::check_waveform {rows} {
+    if {[llength $rows] < 2} {
+        error "a waveform needs two rows, got [llength $rows]"
+    }
+    set last -inf
+    foreach row $rows {
+        if {[llength $row] != 2} {
+            error "waveform row '$row' is not time, value"
+        }
+        lassign $row time value
+        finite $time "a time"
+        finite $value "a value"
+        if {$time < $last} {
+            error "the waveform goes back in time at $time s"
+        }
+        set last $time
+    }
+}
+
+# value at time, linear between rows
+proc model_fit::value_at {rows time} {
+    if {$time < [lindex $rows 0 0] || $time > [lindex $rows end 0]} {
+        error "$time s is outside the waveform, [lindex $rows 0 0] to [lindex $rows end 0] s"
+    }
+    foreach previous [lrange $rows 0 end-1] row [lrange $rows 1 end] {
+        lassign $previous t0 y0
+        lassign $row t1 y1
+        if {$t1 >= $time} {
+            if {$t1 == $t0} {
+                return $y1
+            }
+            return [expr {$y0 + ($y1 - $y0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return [lindex $rows end 1]
+}
+
+# first time from `from` on where the rows pass level, either way
+proc model_fit::crossing {rows level from} {
+    foreach previous [lrange $rows 0 end-1] row [lrange $rows 1 end] {
+        lassign $previous t0 y0
+        lassign $row t1 y1
+        if {$t1 < $from || $y0 == $y1} {
+            continue
+        }
+        if {($y0 - $level) * ($y1 - $level) <= 0.0} {
+            set time [expr {$t0 + ($t1 - $t0) * ($level - $y0) / ($y1 - $y0)}]
+            if {$time >= $from} {
+                return $time
+            }
+        }
+    }
+    error "the waveform never passes $level after $from s"
+}
+
+# ---------------------------------------------------------------- slew
+# rows are {time out} with the input stepped up at rise_at and back at
+# fall_at. The output's own levels at those times and at the last row bound
+# the two edges. Each rate is half its edge over the time from 25 % to 75 %
+# of it.
+proc model_fit::slew {rows rise_at fall_at {least_step 0.1}} {
+    check_waveform $rows
+    if {!($rise_at < $fall_at)} {
+        error "the rise at $rise_at s must come before the fall at $fall_at s"
+    }
+    set low  [value_at $rows $rise_at]
+    set high [value_at $rows $fall_at]
+    set end  [lindex $rows end 1]
+    set result {}
+    foreach {name at from to} [list slew_rise $rise_at $low $high slew_fall $fall_at $high $end] {
+        set step [expr {$to - $from}]
+        if {$name eq "slew_rise" && $step < $least_step
+                || $name eq "slew_fall" && $step > -$least_step} {
+            error "$name: the output moves [format %.4g $step] V, not a step of $least_step V"
+        }
+        set first  [crossing $rows [expr {$from + 0.25 * $step}] $at]
+        set second [crossing $rows [expr {$from + 0.75 * $step}] $first]
+        if {$second <= $first} {
+            error "$name: the output passes 25 % and 75 % of its step at once"
+        }
+        dict set result $name [expr {0.5 * abs($step) / ($second - $first)}]
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------- loop
+# T(jw) = wu (1 + jw / wz) / (jw (1 + jw / wp)) as {re im}, frequencies in Hz
+proc model_fit::loop_gain {frequency unity pole zero} {
+    set x [expr {$frequency / $pole}]
+    set y [expr {$frequency / $zero}]
+    set scale [expr {$unity / $frequency / (1.0 + $x * $x)}]
+    list [expr {-$scale * ($x - $y)}] [expr {-$scale * (1.0 + $x * $y)}]
+}
+
+proc model_fit::loop_errors {rows values} {
+    lassign $values log_unity log_pole log_zero
+    set unity [expr {exp($log_unity)}]
+    set pole  [expr {exp($log_pole)}]
+    set zero  [expr {exp($log_zero)}]
+    set errors {}
+    foreach row $rows {
+        lassign $row frequency real imaginary
+        lassign [loop_gain $frequency $unity $pole $zero] model_re model_im
+        lappend errors [expr {$model_re - $real}] [expr {$model_im - $imaginary}]
+    }
+    return $errors
+}
+
+# gain rows are {frequency re im} of the measured loop gain, crossing its
+# unity-gain frequency. The complex error is fitted from a decade below the
+# crossing to three times it, unweighted, so the points below the crossing
+# set the integrator and with it the closed-loop delay. The pole and zero may
+# go as far as zero_limit times the crossing, where they no longer show in
+# that window.
+proc model_fit::loop {gain crossing {zero_limit 1e4}} {
+    finite $crossing "crossing"
+    if {$crossing <= 0} {
+        error "crossing $crossing Hz is not positive"
+    }
+    set rows {}
+    foreach row $gain {
+        if {[llength $row] != 3} {
+            error "loop-gain row '$row' is not frequency, re, im"
+        }
+        lassign $row frequency real imaginary
+        foreach value $row {
+            finite $value "a loop-gain term"
+        }
+        if {$frequency >= 0.1 * $crossing && $frequency <= 3.0 * $crossing} {
+            lappend rows $row
+        }
+    }
+    if {[llength $rows] < 6} {
+        error "[llength $rows] loop-gain points from 0.1 to 3 times $crossing Hz"
+    }
+
+    # Each start puts the pole and zero at a few places, and the best fit wins.
+    set log_crossing [expr {log($crossing)}]
+    set lower [list [expr {$log_crossing - log(10.0)}] [expr {$log_crossing - log(100.0)}] \
+        [expr {$log_crossing - log(100.0)}]]
+    set upper [list [expr {$log_crossing + log(10.0)}] [expr {$log_crossing + log($zero_limit)}] \
+        [expr {$log_crossing + log($zero_limit)}]]
+    set best {}
+    foreach {pole zero} {3.0 30.0 1.0 3.0 10.0 1000.0} {
+        set start [list $log_crossing [expr {$log_crossing + log($pole)}] \
+            [expr {$log_crossing + log($zero)}]]
+        set values [least_squares [list model_fit::loop_errors $rows] $start $lower $upper]
+        set cost [sum_squares [loop_errors $rows $values]]
+        if {$best eq {} || $cost < [lindex $best 0]} {
+            set best [list $cost $values]
+        }
+    }
+    lassign [lindex $best 1] log_unity log_pole log_zero
+    dict create loop_unity_hz [expr {exp($log_unity)}] loop_pole_hz [expr {exp($log_pole)}] \
+        loop_zero_hz [expr {exp($log_zero)}]
+}
+
+# Group delay of T / (1 + T) at frequency, from the phase at the three gain
+# rows nearest it, differentiated through the parabola they span.
+proc model_fit::closed_loop_delay {gain frequency} {
+    variable pi
+    finite $frequency "frequency"
+    if {[llength $gain] < 3} {
+        error "a group delay needs three loop-gain rows, got [llength $gain]"
+    }
+    set nearest 0
+    set index 0
+    foreach row $gain {
+        if {[llength $row] != 3} {
+            error "loop-gain row '$row' is not frequency, re, im"
+        }
+        foreach value $row {
+            finite $value "a loop-gain term"
+        }
+        if {abs([lindex $row 0] - $frequency) < abs([lindex $gain $nearest 0] - $frequency)} {
+            set nearest $index
+        }
+        incr index
+    }
+    set first [expr {min(max($nearest - 1, 0), [llength $gain] - 3)}]
+    set points {}
+    foreach row [lrange $gain $first [expr {$first + 2}]] {
+        lassign $row row_frequency real imaginary
+        set closed [expr {hypot(1.0 + $real, $imaginary)}]
+        if {$closed == 0.0} {
+            error "1 + T is zero at $row_frequency Hz"
+        }
+        # arg(T / (1 + T)) = arg T - arg(1 + T)
+        set phase [expr {atan2($imaginary, $real) - atan2($imaginary, 1.0 + $real)}]
+        lappend points [list [expr {2.0 * $pi * $row_frequency}] $phase]
+    }
+    lassign $points first_point second_point third_point
+    lassign $first_point w0 p0
+    lassign $second_point w1 p1
+    lassign $third_point w2 p2
+    if {$w0 >= $w1 || $w1 >= $w2} {
+        error "loop-gain frequencies do not rise near $frequency Hz"
+    }
+    if {$frequency < [lindex $gain $first 0] || $frequency > [lindex $gain [expr {$first + 2}] 0]} {
+        error "$frequency Hz is outside the loop-gain rows"
+    }
+    set w [expr {2.0 * $pi * $frequency}]
+    set slope [expr {$p0 * (2.0 * $w - $w1 - $w2) / (($w0 - $w1) * ($w0 - $w2))
+        + $p1 * (2.0 * $w - $w0 - $w2) / (($w1 - $w0) * ($w1 - $w2))
+        + $p2 * (2.0 * $w - $w0 - $w1) / (($w2 - $w0) * ($w2 - $w1))}]
+    expr {-$slope}
+}
+
+# the same delay from the fitted loop gain
+proc model_fit::loop_delay {parameters frequency} {
+    set rows {}
+    foreach factor {0.999 1.0 1.001} {
+        set at [expr {$factor * $frequency}]
+        lappend rows [concat $at [loop_gain $at [dict get $parameters loop_unity_hz] \
+            [dict get $parameters loop_pole_hz] [dict get $parameters loop_zero_hz]]]
+    }
+    closed_loop_delay $rows $frequency
+}
+
+# ---------------------------------------------------------------- supply sense
+# rows are {time settled} after the lag's supply steps from 0 at step_at.
+# The time constant is the time to 1 - 1/e of the last row's level, which
+# must lie five time constants or more after the step.
+proc model_fit::lag_time_constant {rows step_at} {
+    check_waveform $rows
+    set start [value_at $rows $step_at]
+    set final [lindex $rows end 1]
+    if {$final - $start <= 0.0} {
+        error "the lag does not rise after $step_at s"
+    }
+    set tau [expr {[crossing $rows [expr {$start + (1.0 - exp(-1.0)) * ($final - $start)}] $step_at]
+        - $step_at}]
+    if {$tau <= 0.0 || [lindex $rows end 0] - $step_at < 5.0 * $tau} {
+        error "the run ends [format %.3g [expr {[lindex $rows end 0] - $step_at}]] s after the step, not five time constants of [format %.3g $tau] s"
+    }
+    return $tau
+}
+
+# rows are {settled settled_b} of a rising DC sweep of settled. The late
+# inverse switches where settled_b falls through half the supply; returns
+# settled over the supply there.
+proc model_fit::switch_fraction {rows supply} {
+    finite $supply "supply"
+    if {$supply <= 0.0} {
+        error "supply $supply V is not positive"
+    }
+    set points {}
+    foreach row $rows {
+        if {[llength $row] != 2} {
+            error "sweep row '$row' is not settled, settled_b"
+        }
+        lassign $row settled inverse
+        finite $settled "settled"
+        finite $inverse "settled_b"
+        lappend points $row
+    }
+    if {[llength $points] < 2} {
+        error "the sweep holds [llength $points] points"
+    }
+    if {[lindex $points 0 1] < 0.5 * $supply} {
+        error "settled_b starts low at [lindex $points 0 0] V"
+    }
+    set at [crossing $points [expr {0.5 * $supply}] [lindex $points 0 0]]
+    expr {$at / $supply}
 }
 
 # ---------------------------------------------------------------- agreement

@@ -24,13 +24,13 @@ iup      0      up     0
 xup      0      up 0 0 0 scr_up
 
 .control
-compose currents values 1e-6 1e-5 1e-1
-let count = length(currents)
+* 5 points a decade
+let decades = 5
 
-* D_up above VDD, D_dn below VSS, only the two low currents
+* D_up above VDD, D_dn below VSS, 0.1 uA to 100 uA
 let index = 0
-while index < 2
-  let level = currents[index]
+while index <= 3 * decades
+  let level = 1e-7 * 10^(index / decades)
   let opposite = -level
   alter icore dc = $&level
   op
@@ -44,11 +44,12 @@ while index < 2
   let index = index + 1
 end
 
-* SCR diodes, to 0.1 A
+* SCR diodes, 1 uA to 100 mA
 * Each op starts a new plot, so every figure is written before the next one.
+alter icore dc = 0
 let index = 0
-while index < count
-  let level = currents[index]
+while index <= 5 * decades
+  let level = 1e-6 * 10^(index / decades)
   alter idown dc = $&level
   alter iup dc = $&level
   op

@@ -1,7 +1,7 @@
-follower transfer, pad swept by a stiff source over the supply
+follower transfer, pad ramped slowly by a stiff source from 1 V below VSS to 1 V above VDD
 
 * ----------------------------------------------------------------------------
-* transfer.spice    DC transfer of input_core with its bias
+* transfer.spice    slow transfer of input_core past both rails
 * ----------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- supply and bias
@@ -11,17 +11,18 @@ ibias    ref    ibias  10u
 
 * ---------------------------------------------------------------- blocks
 * No SCR is placed, so the swept pad has no latched solution.
-vpad     pad    0      1.5
+* Above the input range the tail PMOS drops into triode and the loop nearly
+* stops, so a DC sweep lands on an equilibrium near VDD that a ramp of some
+* 0.35 V/ms never reaches; the ramp is the one that the pad sees.
+vpad     pad    0      pwl(0 -1.0 20m {vdd + 1.0})
 xcore    pad out out vbp vdd 0  input_core
 xbias    ibias vbp vdd 0        bias_mirror
 xload    out    0      sky130_fd_pr__cap_mim_m3_1  w=70.56 l=70.56
 
-.dc vpad 0 {vdd} 0.01
-
 .control
 set wr_singlescale
 set wr_vecnames
-run
-wrdata transfer.txt v(out)
+tran 10u 20m 0 10u
+wrdata transfer.txt v(pad) v(xcore.in_int) v(out)
 .endc
 .end
