@@ -522,14 +522,16 @@ metal2 (2.2 and 2.0 mA), so no wire is loaded beyond its rating.
 6.1 Use
 -------
 
-model/delta_guard.sv is a real-number SystemVerilog model of the whole input
-for system simulation, with the pins of section 1.2 as real ports. The pad is
-driven by a Thevenin source, so the model adds three ports.
+model/delta_guard.sv is an event-driven real-number SystemVerilog model of
+the whole input for system simulation, with the pins of section 1.2 as real
+ports. The pad is driven by a Thevenin source whose voltage is a straight
+segment, so the model adds the ports below to those pins.
 
 ========================= ========== =============================================
 Port                      Type       Function
 ========================= ========== =============================================
 pad                       in real    open-circuit voltage of the pad's source, V
+pad_slope                 in real    its slope until its next change, V/s
 pad_rs                    in real    resistance of that source, ohm
 pad_v                     out real   pad voltage, V
 pad_i                     out real   current into the pad, A
@@ -537,95 +539,134 @@ out                       out real   follower output, V
 vdd, vss                  in real    rail voltages, V
 ibias                     in real    reference current, A
 scr_down_on, scr_up_on    out logic  each SCR's state
+settled                   out real   lagging copy of VDD in supply_sense, V
 ========================= ========== =============================================
 
-Each parameter is one physical quantity. Their defaults are the tt figures
-of section 6.2. The model takes a backward-Euler step every time_step (1 ns
-by default) on the pad and IN_INT nodes, and steps the follower as a
-second-order closed loop set by its unity-gain frequency and phase margin.
-Inside the rails the network is linear and solved directly. Beyond them, or
-with an SCR on, Newton solves the diode and SCR laws. A step must be short
-against the edges of interest. On a steady ramp backward Euler gives the exact
-lag at any step, and the model bench runs it at 100 ns.
+A driver writes pad and pad_slope together at the start of each segment. The
+model takes a point at every change of an input and whenever its state needs
+one, and does nothing while the input is steady. Inside the rails, with the
+output on its line and not slewing, the pad, IN_INT and the two states of
+the follower obey a linear system, which is solved exactly over any
+interval. A slewing follower is solved exactly too. Beyond the rails, in the
+rounded ends of the transfer, or with an SCR on, the model steps with
+backward Euler and Newton, and each step is checked against two half steps
+within tolerance_v (10 uV). Points are spaced so that out and pad_v move by
+no more than hold_v (1 mV) from one point to the next, and so that a reader
+that interpolates between points is within tolerance_v. Every parameter is
+one physical quantity, with the tt figures of section 6.2 as defaults.
 
-The model covers the transfer (offset, gain, the output floor and the top of
-the common-mode range, where the output rises to VDD), the loop's settling,
-R_ser with the pad and IN_INT capacitances, the pad leakage against pad
-voltage and temperature, the SCR diodes and the secondary clamp beyond the
-rails, and each SCR's trigger, least on-voltage, holding current and
-on-resistance. Its rails are ideal sources.
+The follower's loop gain is wu (1 + s/wz) / (s (1 + s/wp)). Its integrator
+slews at slew_rise and slew_fall. Its DC transfer is the line through the
+offset with the gain, with a rounded floor out_low_v above VSS and a rounded
+ceiling out_high_drop_v below VDD. Each SCR diode is a junction behind a
+series resistance and a well resistance that falls with current
+(rwell / (1 + i / iwell)), and so is each clamp diode. supply_sense is a
+first-order lag of VDD (sense_tau_s). While settled is below
+sense_on_fraction of VDD, an edge as fast as 1.2 V/ns fires scr_up at its
+ramp trigger (scr_up_ramp_trigger_v). Otherwise each SCR fires at its DC
+trigger. Its rails are ideal sources.
 
 6.2 Parameters by corner
 ------------------------
 
-The model bench of the sign-off run (`model` in signoff/delta_guard.toml)
-runs the block benches at each corner, writes the parameters below into its
-run folder (model_params.svh), runs the model in Icarus on the ramp, and
-compares it with the transistors. No parameter is taken from that ramp.
+The model bench (`model` in signoff/delta_guard.toml) runs the block benches
+at each corner and fits the parameters below, which it writes into its run
+folder as model_params.svh. The transfer comes from a ramp of the pad at
+0.35 V/ms from 1 V below VSS to 1 V above VDD through a stiff source. A DC
+sweep is not used, because above the input range its solution jumps to VDD
+at an IN_INT of 4.25 to 4.87 V (tt, ss_hot and ff_cold), where the output of
+a ramp bends over near 4.5 V, and the ramp is what the pad sees. The slew
+rates come from a 0.5 to 2.5 V step (25 to 75 %), the loop from the
+Tian loop gain, fitted over a decade below to three times the crossing. The
+diodes are fitted from 1 uA to 100 mA (SCR diodes) and 0.1 to 100 uA (clamp).
+No parameter is taken from the waveforms that judge the model. The table
+gives the run of the model bench on the sources of this revision, with
+input_core extracted.
 
 ========================================= ========== ========== ========== ========== ==========
-Parameter                                 tt         ss_cold    ss_hot     ff_cold    ff_hot
+Parameter                                 tt         ss_cold    ss_hot     ff_cold    ff_hot    
 ========================================= ========== ========== ========== ========== ==========
-offset_v at 1.5 V, uV                     12.5       39.1       68.3       12.2       14.9
-gain                                      0.999987   0.999969   0.999936   0.999990   0.999978
-out_low_v, mV                             30.0       20.5       58.6       19.6       57.6
-common_mode_drop_v, V                     0.47       0.73       0.33       0.65       0.28
-loop_unity_hz, MHz                        9.44       10.72      6.86       12.94      8.54
-loop_margin_deg                           80.3       92.3       81.1       80.6       71.1
-r_series_ohm, kohm                        41.8       45.9       50.0       35.0       38.1
-c_pad_f, pF                               0.224      0.247      0.255      0.193      0.199
-c_int_f, pF                               0.331      0.368      0.370      0.295      0.297
-leak_floor_a, pA                          25.9       28.9       28.9       21.4       21.4
-leak_floor_s, pA/V                        39.9       40.1       40.1       39.8       39.8
-leak_hot_a (125 C), pA                    -676       -435       -435       -1113      -1113
-leak_hot_s (125 C), pA/V                  63.2       34.5       34.5       122        122
-leak_activation_ev                        0.596      0.637      0.637      0.562      0.562
-vss_diode_is_a / n / rs_ohm               1.6e-12    4.1e-15    5.3e-10    3.6e-14    7.6e-10
-                                          1.36 / 2.6 1.44 / 2.7 1.23 / 2.0 1.53 / 2.8 1.26 / 1.9
-vdd_diode_is_a / n / rs_ohm               4.0e-12    9.3e-15    8.6e-10    5.1e-14    1.4e-9
-                                          1.40 / 8.5 1.46 / 8.7 1.25 / 8.0 1.50 / 9.0 1.28 / 8.0
-clamp_up_is_a / n                         7.8e-16    2.2e-20    3.4e-11    2.2e-20    3.4e-11
-                                          1.36       1.36       1.36       1.36       1.36
-clamp_down_is_a / n                       5.4e-15    3.4e-19    2.2e-11    3.4e-19    2.2e-11
-                                          1.08       1.08       1.08       1.08       1.08
-scr trigger_v                             10.90      10.94      10.82      10.94      10.82
-scr holding_v                             3.204      3.182      3.188      3.182      3.188
-scr holding_a, mA                         1.26       1.78       0.71       1.78       0.71
-scr on_ohm                                1.17       1.08       1.32       1.08       1.32
+offset_v at 1.5 V, uV                     7.1        34.3       60.7       8.0        8.3       
+gain                                      0.999988   0.999969   0.999936   0.999990   0.999979  
+out_low_v, mV                             24.7       17.1       49.8       16.1       48.1      
+knee_low_v, mV                            16.9       11.8       29.6       11.9       30.4      
+out_high_drop_v, V                        0.465      0.747      0.107      0.655      0.007     
+knee_high_v, mV                           136.7      120.4      204.5      114.1      174.9     
+loop_unity_hz, MHz                        10.70      11.11      7.63       14.92      10.08     
+loop_pole_hz, MHz                         8.03       2.24       6.74       8.98       10.84     
+loop_zero_hz, MHz                         11.26      2.35       9.29       12.29      26.23     
+slew_rise, V/us                           7.75       6.78       6.96       8.91       9.01      
+slew_fall, V/us                           9.00       8.35       8.57       10.57      10.63     
+r_series_ohm, kohm                        41.8       45.9       50.0       35.0       38.1      
+c_pad_f, pF                               0.403      0.423      0.429      0.376      0.381     
+c_int_f, pF                               0.331      0.368      0.370      0.295      0.297     
+leak_floor_a, pA                          39.6       41.2       41.2       36.6       36.6      
+leak_floor_s, pA/V                        49.3       49.4       49.4       49.4       49.4      
+leak_hot_a (125 C), pA                    -694       -453       -453       -1131      -1131     
+leak_hot_s (125 C), pA/V                  63.4       34.7       34.7       122.2      122.2     
+leak_activation_ev                        0.604      0.650      0.650      0.567      0.567     
+vss_diode_is_a                            1.5e-14    1.0e-18    1.8e-10    5.0e-18    2.2e-10   
+vss_diode_n                               1.00       1.00       1.07       1.00       1.07      
+vss_diode_rs_ohm                          0.13       0.00       0.30       0.00       0.29      
+vss_diode_rwell_ohm                       2023       1992       1669       2195       1686      
+vss_diode_iwell_a, uA                     174        188        143        185        146       
+vdd_diode_is_a                            3.0e-14    2.2e-18    2.3e-10    1.2e-17    3.1e-10   
+vdd_diode_n                               1.00       1.00       1.04       1.00       1.05      
+vdd_diode_rs_ohm                          6.05       5.90       6.27       5.85       6.26      
+vdd_diode_rwell_ohm                       1941       1822       1785       1896       1774      
+vdd_diode_iwell_a, uA                     189        213        148        225        154       
+clamp_up_is_a                             7.8e-16    2.2e-20    3.4e-11    2.2e-20    3.4e-11   
+clamp_up_n                                1.363      1.363      1.363      1.363      1.363     
+clamp_down_is_a                           5.4e-15    3.4e-19    2.2e-11    3.4e-19    2.2e-11   
+clamp_down_n                              1.077      1.077      1.077      1.077      1.077     
+scr_down_trigger_v                        10.90      10.94      10.82      10.94      10.82     
+scr_down_holding_v                        3.204      3.182      3.188      3.182      3.188     
+scr_down_holding_a, mA                    1.26       1.78       0.71       1.78       0.71      
+scr_down_on_ohm                           1.17       1.08       1.32       1.08       1.32      
+scr_up_ramp_trigger_v                     5.885      5.886      4.573      6.631      5.244     
+sense_tau_s, us                           5.53       6.63       7.25       4.19       4.58      
+sense_on_fraction                         0.748      0.695      0.757      0.749      0.803     
 ========================================= ========== ========== ========== ========== ==========
 
 The diode saturation currents are taken at the corner's temperature
 (extract_temp_c) and scale with temp_c by the junction law. The leakage is a
-floor plus a part taken at 125 C that scales with the activation energy. Its
-curves are swept at -40 C, 85 C and 125 C at the corner's process and supply,
-so the leakage parameters of the two corners of each process are the same.
-The SCR figures are those of scr_down, and scr_up differs by at most 1.2 mV
-and 0.1 %.
+floor plus a part taken at 125 C that scales with the activation energy.
+The clamp diodes carry less than 0.2 mV across their fitted resistances.
 
-6.3 Agreement and speed
------------------------
+6.3 Range of validity and speed
+-------------------------------
 
-The table gives, for each corner, the largest difference between the model's
-output and the transistors' on the 0.3 to 2.7 V ramp through 10 kohm into
-10 pF (row model_agreement, sign-off run of commit 5fc1d50, input_core
-extracted), and the speed of the model against the transistors on the same
-ramp (runs/model_speed.txt, `make model-speed`, commit c99315f). The speed
-record was made on an earlier extraction of the core, which still counted
-the plate overlap of the MIM units as wiring and had single vias.
+The model bench compares the model with the transistors on five stimuli
+through 10 kohm into 10 pF: the 0.3 to 2.7 V ramp of the specification
+(row model_agreement), two periods of a 10 kHz sine from 0.3 to 2.7 V, a
+0.5 to 2.5 V step with 1 ns edges held 10 us, and 10 ms ramps from 2.7 V to
+1 V above VDD and from 0.3 V to 1 V below VSS. Each figure below is the
+largest difference over its window. The pad current is compared where the
+transistors carry more than 1 uA. The figures come from the same runs as
+section 6.2.
 
-========================================= ======= ======= ======= ======= =======
-Figure                                    tt      ss_cold ss_hot  ff_cold ff_hot
-========================================= ======= ======= ======= ======= =======
-Model against transistors, mV (max 1)     0.041   0.046   0.115   0.029   0.066
-Model run, s (vvp, 100 ns step)           0.127   0.170   0.124   0.163   0.153
-Transistor run, s (ngspice)               0.628   0.566   0.589   0.693   0.576
-Speed ratio, transistors over model       4.9     3.3     4.8     4.3     3.8
-========================================= ======= ======= ======= ======= =======
+========================================= ======= ======= ======= ======= ======= =====
+Figure                                    tt      ss_cold ss_hot  ff_cold ff_hot  limit
+========================================= ======= ======= ======= ======= ======= =====
+0.3 to 2.7 V ramp, mV                     0.075   0.079   0.143   0.063   0.097   1
+10 kHz sine, mV                           0.036   0.087   0.138   0.028   0.093   0.1
+step, first 1 us after an edge, mV        121     95      86      136     134     50
+step, from 1 us after an edge, mV         0.012   0.017   0.043   0.009   0.015   1
+out to 1 V above VDD, mV                  27.7    27.5    73.8    20.7    21.3    20
+out to 1 V below VSS, mV                  2.5     1.6     4.2     1.6     4.3     20
+pad current above VDD, %                  6.3     9.7     5.8     9.7     8.0     2
+pad current below VSS, %                  6.9     11.1    2.6     10.3    2.5     2
+========================================= ======= ======= ======= ======= ======= =====
 
-The times are wall-clock seconds of one single-threaded process each,
-start-up included, so the ratio is modest on a ramp that ngspice takes in
-1 us steps. The gain of the model is in runs with fast pad edges, clamp
-conduction or many inputs, where the transistor netlist slows down.
+The model holds the ramp, the settled step and the floor at every corner,
+and the sine at every corner but ss_hot. It misses the step while slewing,
+because the transistors' output falls at about 16 V/us for its first 15 ns
+at tt before the 9 V/us of the slew bench, the ceiling above VDD, and the
+pad current beyond the rails, where one junction behind a current-dependent
+resistance is 7 to 37 mV off the SCR diodes' curves. These rows stand in
+signoff/pending with their figures.
+
+SPEED_RECORD
 
 7 Limitations
 =============
@@ -639,9 +680,12 @@ conduction or many inputs, where the transistor netlist slows down.
 - Offset mismatch is given as a sigma from 30 samples at tt, ss_cold and
   ss_hot. The model holds the systematic offset only.
 - The model has ideal rails, so it does not show an HBM event with floating
-  rails or a rail that moves. It has no slew-rate limit, and it fires scr_up
-  at its DC trigger only, not at the lower trigger that a fast edge gives
-  through the gate coupling (section 4.2).
+  rails or a rail that moves. It fires scr_up at its ramp trigger only on
+  edges of 1.2 V/ns or faster while settled lags VDD, and at its DC trigger
+  otherwise; triggers on edges between these were not characterized.
+- The model misses the first 15 ns of a falling slew, the ceiling above VDD
+  and the pad current beyond the rails by the figures of section 6.3
+  (signoff/pending).
 - On a powered chip a 0.1 ns fall of the pad from VDD through 50 ohm, after a
   slow rise, fires scr_up and latches it at 125 C: 15.1 mA at ss_hot and
   32.3 mA at ff_hot (hot_plug, signoff/pending). A pad source of 5 kohm or

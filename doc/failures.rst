@@ -343,3 +343,39 @@ With that stop the faulted deck runs through at every corner (10.70, 10.76,
 10.69, 10.60 and 10.08 V at tt, ss_cold, ss_hot, ff_cold and ff_hot) and the
 fault is caught by scr_up_ramp_trigger again; the design's ramp trigger is
 unchanged at every corner (5.885 V at tt, 4.573 V at ss_hot).
+
+1.28 Event-driven model, transfer top, slewing and diode curves
+---------------------------------------------------------------
+
+The model's transfer was first fitted to a DC sweep of the follower from
+1 V below VSS to 1 V above VDD. Above the input range the DC solution jumps
+to VDD at an IN_INT of 4.60 V at tt (4.25 V at ss_hot, 4.87 V at ff_cold),
+while on a 10 ms ramp through 10 kohm the output bends over near 4.56 V.
+Why the two differ was not analysed. A rounded
+ceiling fitted to the DC sweep left 250 to 620 mV, and the model was 482 mV
+off the transistors on the ramp above VDD at tt. The transfer is now fitted
+to a 0.35 V/ms ramp of the same block, which brings that figure to 28 mV at
+tt; the rounded ceiling is still 20 to 49 mV off its own bench, and the row
+(20 mV) stands in signoff/pending.
+
+The slew bench gives 7.75 V/us rising and 9.0 V/us falling at tt (25 to
+75 %), but a falling output moves at about 16 V/us for its first 15 ns. The
+model's integrator slews at one rate, so the step through 10 kohm is 121 mV
+off while slewing at tt (limit 50 mV).
+
+Each SCR diode is fitted as one junction behind a series resistance and a
+well resistance that falls with current. Left free, the fit wanted an
+emission coefficient of 0.44 to 0.74, so n is held at 1 or more, and the
+curves are then 7 to 37 mV off from 1 uA to 100 mA; the pad current beyond
+the rails is 2.5 to 11 % off (limit 2 %). A junction behind a resistor in
+parallel with a bare junction fitted the same points within 0.14 to 1.4 mV
+at tt, ss_hot and ff_cold, and is the next form to try.
+
+The first event-driven versions also had scheduling faults that the
+testbench found: a timer wake re-read the pad source as a new segment and
+froze a ramp, a stepped run kept its long step after an input change and
+slept through it, wake times rounded to whole picoseconds stopped the step
+from growing, and a Newton step on a junction behind a well resistance
+oscillated between two branches of the bracket. Each is fixed and covered
+by model_tb (slew rates, points on a steady input and on a ramp, the ramp
+lag, the clamp with a well resistance).

@@ -5,82 +5,82 @@
 `timescale 1ns/1ps
 
 module delta_guard #(
-    // Defaults are tt figures of the model bench with input_core extracted;
-    // the model bench overrides every one at its corner.
+    // Defaults are the tt figures of the model bench with input_core
+    // extracted; the model bench overrides every one at its corner.
 
     // conditions
-    parameter real temp_c              = 27.0,      // C
-    parameter real extract_temp_c      = 27.0,      // C, of the diode parameters
-    parameter real ibias_nominal       = 10e-6,     // A
-    parameter real supply_min_v        = 4.5,       // V
-    parameter real tolerance_v         = 10e-6,     // V, out and pad read linearly between points
-    parameter real hold_v              = 1e-3,      // V, out and pad held between points
+    parameter real temp_c              = 27.0,       // C
+    parameter real extract_temp_c      = 27.0,       // C, of the diode parameters
+    parameter real ibias_nominal       = 10e-6,      // A
+    parameter real supply_min_v        = 4.5,        // V
+    parameter real tolerance_v         = 10e-6,      // V, out and pad read linearly between points
+    parameter real hold_v              = 1e-3,       // V, out and pad held between points
 
     // follower transfer
-    parameter real offset_at_v         = 1.5,       // V, input where offset_v is taken
-    parameter real offset_v            = 12.5e-6,   // V, out - in at offset_at_v
-    parameter real gain                = 0.999987,  // V/V
-    parameter real out_low_v           = 0.030,     // V above vss, floor of the output
-    parameter real knee_low_v          = 0.010,     // V, rounding of the floor
-    parameter real out_high_drop_v     = 0.55,      // V below vdd, ceiling of the output
-    parameter real knee_high_v         = 0.050,     // V, rounding of the ceiling
+    parameter real offset_at_v         = 1.5,        // V, input where offset_v is taken
+    parameter real offset_v            = 7.074e-06,  // V, out - in at offset_at_v
+    parameter real gain                = 0.999988,   // V/V
+    parameter real out_low_v           = 0.02465,    // V above vss, floor of the output
+    parameter real knee_low_v          = 0.01692,    // V, rounding of the floor
+    parameter real out_high_drop_v     = 0.4646,     // V below vdd, ceiling of the output
+    parameter real knee_high_v         = 0.1367,     // V, rounding of the ceiling
 
     // follower loop: T(s) = wu (1 + s/wz) / (s (1 + s/wp)), slewing at the integrator
-    parameter real loop_unity_hz       = 9.15e6,    // Hz, 10 pF load
-    parameter real loop_pole_hz        = 60e6,      // Hz
-    parameter real loop_zero_hz        = 1e9,       // Hz
-    parameter real slew_rise           = 8e6,       // V/s
-    parameter real slew_fall           = 14e6,      // V/s
+    parameter real loop_unity_hz       = 1.07e+07,   // Hz, 10 pF load
+    parameter real loop_pole_hz        = 8.029e+06,  // Hz
+    parameter real loop_zero_hz        = 1.126e+07,  // Hz
+    parameter real slew_rise           = 7.749e+06,  // V/s
+    parameter real slew_fall           = 9.003e+06,  // V/s
 
     // input network
-    parameter real r_series_ohm        = 41.8e3,
-    parameter real c_pad_f             = 0.224e-12,
-    parameter real c_int_f             = 0.341e-12,
+    parameter real r_series_ohm        = 4.184e+04,
+    parameter real c_pad_f             = 4.027e-13,
+    parameter real c_int_f             = 3.31e-13,
 
     // pad leakage, a floor plus a thermally activated part taken at 125 C
-    parameter real leak_floor_a        = 26.9e-12,  // A at 0 V
-    parameter real leak_floor_s        = 39.9e-12,  // A/V
-    parameter real leak_hot_a          = -676e-12,  // A at 0 V, 125 C
-    parameter real leak_hot_s          = 63.2e-12,  // A/V, 125 C
-    parameter real leak_activation_ev  = 0.596,     // eV
+    parameter real leak_floor_a        = 3.963e-11,  // A at 0 V
+    parameter real leak_floor_s        = 4.932e-11,  // A/V
+    parameter real leak_hot_a          = -6.941e-10, // A at 0 V, 125 C
+    parameter real leak_hot_s          = 6.338e-11,  // A/V, 125 C
+    parameter real leak_activation_ev  = 0.6043,     // eV
 
     // diodes: v = n vt ln(1 + i/is) + i (rs + rwell / (1 + i/iwell))
-    parameter real vss_diode_is_a      = 1.64e-12,  // scr_down, VSS to pad
-    parameter real vss_diode_n         = 1.356,
-    parameter real vss_diode_rs_ohm    = 2.57,
-    parameter real vss_diode_rwell_ohm = 0.0,
-    parameter real vss_diode_iwell_a   = 1e-3,
-    parameter real vdd_diode_is_a      = 4.01e-12,  // scr_up, pad to VDD
-    parameter real vdd_diode_n         = 1.397,
-    parameter real vdd_diode_rs_ohm    = 8.54,
-    parameter real vdd_diode_rwell_ohm = 0.0,
-    parameter real vdd_diode_iwell_a   = 1e-3,
-    parameter real clamp_up_is_a       = 7.82e-16,  // D_up, IN_INT to VDD
+    parameter real vss_diode_is_a      = 1.541e-14,  // scr_down, VSS to pad
+    parameter real vss_diode_n         = 1,
+    parameter real vss_diode_rs_ohm    = 0.1253,
+    parameter real vss_diode_rwell_ohm = 2023,
+    parameter real vss_diode_iwell_a   = 0.000174,
+    parameter real vdd_diode_is_a      = 2.955e-14,  // scr_up, pad to VDD
+    parameter real vdd_diode_n         = 1,
+    parameter real vdd_diode_rs_ohm    = 6.052,
+    parameter real vdd_diode_rwell_ohm = 1941,
+    parameter real vdd_diode_iwell_a   = 0.000189,
+    parameter real clamp_up_is_a       = 7.823e-16,  // D_up, IN_INT to VDD
     parameter real clamp_up_n          = 1.363,
-    parameter real clamp_up_rs_ohm     = 0.0,
-    parameter real clamp_up_rwell_ohm  = 0.0,
-    parameter real clamp_up_iwell_a    = 1e-3,
-    parameter real clamp_down_is_a     = 5.37e-15,  // D_dn, VSS to IN_INT
+    parameter real clamp_up_rs_ohm     = 0,
+    parameter real clamp_up_rwell_ohm  = 12.1,
+    parameter real clamp_up_iwell_a    = 8.646e-08,
+    parameter real clamp_down_is_a     = 5.408e-15,  // D_dn, VSS to IN_INT
     parameter real clamp_down_n        = 1.077,
-    parameter real clamp_down_rs_ohm   = 0.0,
-    parameter real clamp_down_rwell_ohm = 0.0,
-    parameter real clamp_down_iwell_a  = 1e-3,
+    parameter real clamp_down_rs_ohm   = 0.01003,
+    parameter real clamp_down_rwell_ohm = 1.716e+05,
+    parameter real clamp_down_iwell_a  = 1.082e-09,
 
     // SCRs, pad to VSS and VDD to pad
-    parameter real scr_down_trigger_v  = 10.90,
+    parameter real scr_down_trigger_v  = 10.9,
     parameter real scr_down_holding_v  = 3.204,
-    parameter real scr_down_holding_a  = 1.26e-3,
+    parameter real scr_down_holding_a  = 0.001259,
     parameter real scr_down_on_ohm     = 1.171,
-    parameter real scr_up_trigger_v    = 10.90,
-    parameter real scr_up_holding_v    = 3.204,
-    parameter real scr_up_holding_a    = 1.26e-3,
-    parameter real scr_up_on_ohm       = 1.171,
+    parameter real scr_up_trigger_v    = 10.9,
+    parameter real scr_up_holding_v    = 3.241,
+    parameter real scr_up_holding_a    = 0.001413,
+    parameter real scr_up_on_ohm       = 1.13,
 
     // supply_sense, and the coupled trigger of scr_up while it lags
-    parameter real sense_tau_s         = 5.5e-6,    // s
-    parameter real sense_on_fraction   = 0.7,       // of VDD, guard on above it
-    parameter real scr_up_ramp_trigger_v = 5.885,   // V, on a 1.2 V/ns ramp
-    parameter real scr_up_ramp_rate    = 1.2e9      // V/s, the ramp it was taken on
+    parameter real sense_tau_s         = 5.527e-06,  // s
+    parameter real sense_on_fraction   = 0.748,      // of VDD, guard on above it
+    parameter real scr_up_ramp_trigger_v = 5.885,    // V, on a 1.2 V/ns ramp
+    parameter real scr_up_ramp_rate    = 1.2e9       // V/s, the ramp it was taken on
 ) (
     input  real pad,        // open-circuit voltage of the pad source
     input  real pad_slope,  // its slope until its next change, V/s
@@ -696,15 +696,22 @@ module delta_guard #(
     // state, and so that the midpoint of each interval stays within
     // tolerance_v of the chord, for a reader that interpolates.
     task automatic next_point(output real step);
-        real h, p0, n0, a0, o0, p1, n1, a1, o1, pm, nm, am, om, err;
+        real h, p0, n0, a0, o0, p1, n1, a1, o1, pm, nm, am, om, err, rate;
         bit  straight;
         if (!linear_mode) begin
             step = (step_s > shortest_s) ? step_s : shortest_s;
             return;
         end
+        // A straight segment is read off its slopes.
         segment_is_line(0.0, straight);
-        if (straight && seg_kind == 0 && source_slope == 0.0) begin
-            step = 0.0;
+        if (straight) begin
+            rate = (seg_kind != 0) ? $abs(seg_rate) : $abs(seg_q1b);
+            if ($abs(seg_p1p) > rate)
+                rate = $abs(seg_p1p);
+            if (rate == 0.0)
+                step = 0.0;
+            else
+                step = (hold_v / rate < longest_s) ? hold_v / rate : longest_s;
             return;
         end
         h = (step_s > 0.0) ? 2.0 * step_s : 1e-6;
@@ -778,7 +785,6 @@ module delta_guard #(
             update_scrs(now);
             if (can_segment(vp, vi, vo)) begin
                 linear_mode = 1'b1;
-                step_s = 0.0;
                 start_segment();
             end else begin
                 linear_mode = 1'b0;
@@ -805,9 +811,15 @@ module delta_guard #(
         take_point(1'b1);
     end
 
+    // Inputs written together in one time slot make one point.
+    bit inputs_pending = 1'b0;
     always @(pad, pad_slope, pad_rs, vdd, vss, ibias)
-        if (started)
+        if (started && !inputs_pending) begin
+            inputs_pending = 1'b1;
+            #0;
+            inputs_pending = 1'b0;
             take_point(1'b1);
+        end
 
     always begin : timer
         if (wake_at < 0.0)

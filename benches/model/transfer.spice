@@ -11,9 +11,8 @@ ibias    ref    ibias  10u
 
 * ---------------------------------------------------------------- blocks
 * No SCR is placed, so the swept pad has no latched solution.
-* Above the input range the tail PMOS drops into triode and the loop nearly
-* stops, so a DC sweep lands on an equilibrium near VDD that a ramp of some
-* 0.35 V/ms never reaches; the ramp is the one that the pad sees.
+* Above the input range a DC sweep jumps to VDD, while the output of a ramp
+* of some 0.35 V/ms bends over near 4.5 V; the ramp is what the pad sees.
 vpad     pad    0      pwl(0 -1.0 20m {vdd + 1.0})
 xcore    pad out out vbp vdd 0  input_core
 xbias    ibias vbp vdd 0        bias_mirror
