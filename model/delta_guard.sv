@@ -225,6 +225,7 @@ module delta_guard #(
     real  source_v, source_slope, source_time, source_ohm;
 
     int   seg_kind;     // segment follower: 0 linear, 1 slewing up, -1 down
+    real  seg_ug, seg_u0; // tangent of the transfer, u = seg_ug vi + seg_u0
 
     // inputs seen at the last point
     real  supply_v, ground_v, bias_a;
@@ -283,18 +284,6 @@ module delta_guard #(
         high    = supply_v - out_high_drop_v;
         floor_v = low + knee_low_v * softplus((line_of(v) - low) / knee_low_v);
         return high - knee_high_v * softplus((high - floor_v) / knee_high_v);
-    endfunction
-
-    // The line holds within linear_v of the rounded transfer.
-    function automatic bit transfer_is_line(input real v);
-        real low, high, lin;
-        if (!powered())
-            return 1'b1;
-        low  = ground_v + out_low_v;
-        high = supply_v - out_high_drop_v;
-        lin  = line_of(v);
-        return knee_low_v * softplus((low - lin) / knee_low_v) < linear_v
-            && knee_high_v * softplus((lin - high) / knee_high_v) < linear_v;
     endfunction
 
     // ------------------------------------------------------------ scr states
@@ -358,14 +347,16 @@ module delta_guard #(
         return 0;
     endfunction
 
+    // A linear segment follows the tangent of the transfer at its start, as
+    // long as the transfer stays within tolerance_v of it.
     function automatic bit can_segment(input real p, input real n, input real o);
-        return network_quiet(p, n) && (follower_kind(n, o) != 0 || transfer_is_line(n));
+        return network_quiet(p, n);
     endfunction
 
     function automatic bit segment_holds(input real p, input real n, input real o);
         if (!network_quiet(p, n) || follower_kind(n, o) != seg_kind)
             return 1'b0;
-        return seg_kind != 0 || transfer_is_line(n);
+        return seg_kind != 0 || $abs(transfer(n) - seg_ug * n - seg_u0) < tolerance_v;
     endfunction
 
     // ------------------------------------------------------------ linear segment
@@ -425,14 +416,11 @@ module delta_guard #(
         seg_r2p = dp - seg_r1p;
         seg_r2i = di - seg_r1i;
 
-        // follower input u = ug vi + u0
-        if (powered()) begin
-            ug = gain;
-            u0 = offset_v - (gain - 1.0) * offset_at_v;
-        end else begin
-            ug = 0.0;
-            u0 = ground_v;
-        end
+        // follower input u = ug vi + u0, the tangent of the transfer here
+        ug = (transfer(vi + 1e-6) - transfer(vi - 1e-6)) / 2e-6;
+        u0 = transfer(vi) - ug * vi;
+        seg_ug = ug;
+        seg_u0 = u0;
 
         // affine part from U0 + U1 t
         u1 = ug * seg_p1i;

@@ -38,7 +38,7 @@ The blocks are placed in the files below.
 | input_core | ip/input_core.spice, ip/follower.spice | pad out fb vbp vdd vss (fb must be tied to out) |
 | bias_mirror | ip/bias_mirror.spice | ibias vbp vdd vss |
 | SCR core | va/scr.va (Verilog-A, compiled by OpenVAF) | anode, n-well, p-base, cathode |
-| real-number model | model/delta_guard.sv (SystemVerilog, Icarus) | pad pad_rs pad_v pad_i out vdd vss ibias scr_down_on scr_up_on |
+| real-number model | model/delta_guard.sv (SystemVerilog, Icarus) | pad pad_slope pad_rs pad_v pad_i out vdd vss ibias scr_down_on scr_up_on settled |
 
 The table below lists the kit devices of each block.
 
@@ -62,7 +62,9 @@ schematic", because the SCRs stay schematic as specified). Each figure is the
 worst of the five corners: tt (5.0 V, 27 C), ss_cold (4.5 V, -40 C), ss_hot
 (4.5 V, 125 C), ff_cold (5.5 V, -40 C) and ff_hot (5.5 V, 125 C), with res
 and cap high at ss and low at ff. The table gives every row of the
-specification.
+specification. The real-number model has since been replaced by an
+event-driven one, whose row reads 0.143 mV at ss_hot; its figures by corner
+are in section 6.3 of the datasheet.
 
 | Figure | Limit | Worst | At |
 |---|---|---|---|
