@@ -544,13 +544,13 @@ settled                   out real   lagging copy of VDD in supply_sense, V
 
 A driver writes pad and pad_slope together at the start of each segment. The
 model takes a point at every change of an input and whenever its state needs
-one, and does nothing while the input is steady. Inside the rails, with the
-output on its line and not slewing, the pad, IN_INT and the two states of
-the follower obey a linear system, which is solved exactly over any
-interval. A slewing follower is solved exactly too. Beyond the rails, in the
-rounded ends of the transfer, or with an SCR on, the model steps with
-backward Euler and Newton, and each step is checked against two half steps
-within tolerance_v (10 uV). Points are spaced so that out and pad_v move by
+one, and does nothing while the input is steady. Inside the rails the pad,
+IN_INT and the two states of the follower obey a linear system once the
+transfer is replaced by its tangent, and that system is solved exactly over
+any interval. A new tangent is taken where the transfer leaves the old one
+by tolerance_v (10 uV). A slewing follower is solved exactly too. Beyond the
+rails, or with an SCR on, the model steps with backward Euler and Newton, and
+each step is checked against two half steps within tolerance_v. Points are spaced so that out and pad_v move by
 no more than hold_v (1 mV) from one point to the next, and so that a reader
 that interpolates between points is within tolerance_v. Every parameter is
 one physical quantity, with the tt figures of section 6.2 as defaults.
@@ -580,8 +580,8 @@ rates come from a 0.5 to 2.5 V step (25 to 75 %), the loop from the
 Tian loop gain, fitted over a decade below to three times the crossing. The
 diodes are fitted from 1 uA to 100 mA (SCR diodes) and 0.1 to 100 uA (clamp).
 No parameter is taken from the waveforms that judge the model. The table
-gives the run of the model bench on the sources of this revision, with
-input_core extracted.
+gives the model bench runs of commit c41e61f at each corner, with input_core
+extracted.
 
 ========================================= ========== ========== ========== ========== ==========
 Parameter                                 tt         ss_cold    ss_hot     ff_cold    ff_hot    
@@ -648,8 +648,8 @@ section 6.2.
 ========================================= ======= ======= ======= ======= ======= =====
 Figure                                    tt      ss_cold ss_hot  ff_cold ff_hot  limit
 ========================================= ======= ======= ======= ======= ======= =====
-0.3 to 2.7 V ramp, mV                     0.075   0.079   0.143   0.063   0.097   1
-10 kHz sine, mV                           0.036   0.087   0.138   0.028   0.093   0.1
+0.3 to 2.7 V ramp, mV                     0.075   0.079   0.152   0.063   0.103   1
+10 kHz sine, mV                           0.036   0.057   0.101   0.028   0.065   0.1
 step, first 1 us after an edge, mV        121     95      86      136     134     50
 step, from 1 us after an edge, mV         0.012   0.017   0.043   0.009   0.015   1
 out to 1 V above VDD, mV                  27.7    27.5    73.8    20.7    21.3    20
@@ -666,7 +666,27 @@ pad current beyond the rails, where one junction behind a current-dependent
 resistance is 7 to 37 mV off the SCR diodes' curves. These rows stand in
 signoff/pending with their figures.
 
-SPEED_RECORD
+The speed record (runs/model_speed.txt, `make model-speed`, commit c41e61f)
+times one vvp run of the model at its defaults against one ngspice run of
+the transistors, each one process on one thread, with the corner's
+parameters from its model bench.
+
+========================================= ======= ======= ======= ======= =======
+Run, seconds                              tt      ss_cold ss_hot  ff_cold ff_hot
+========================================= ======= ======= ======= ======= =======
+10 ms sine, model                         83.7    86.7    86.5    78.5    86.3
+10 ms sine, transistors (40 ns step)      113.4   102.6   107.2   101.7   125.7
+Two 10 ms ramps beyond the rails, model   4.19    4.46    4.73    4.71    3.90
+Same, transistors                         1.11    1.99    1.58    1.30    1.02
+========================================= ======= ======= ======= ======= =======
+
+The model is 1.2 to 1.5 times faster than the transistors on the sine and
+2 to 4 times slower beyond the rails, far from the thousandfold goal. On the
+sine most of its time goes into the points that keep out within hold_v
+(1 mV): with hold_v at 10 mV a 1 ms run at tt took 1.7 s in place of 8.0 s
+(model of commit c0e153c). Beyond the
+rails it steps with backward Euler under a 10 uV error bound. A steady input
+costs nothing.
 
 7 Limitations
 =============
