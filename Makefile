@@ -9,6 +9,7 @@ MAGIC   ?= magic
 KLAYOUT ?= klayout
 IVERILOG ?= iverilog
 VVP     ?= vvp
+VERILATOR ?= verilator
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CONFIGS := $(wildcard signoff/*.toml)
@@ -49,12 +50,17 @@ layout-png: build/gds/input_core.gds layout/plot.py
 unit: osdi
 	$(TCLSH) tests/run.tcl
 
-# self-checking testbench of the real-number model
+# self-checking testbench of the real-number model, in both simulators
 model-check: model/delta_guard.sv tests/model_tb.sv
 	@mkdir -p build/model
 	$(IVERILOG) -g2012 -o build/model/model_tb.vvp model/delta_guard.sv tests/model_tb.sv
 	cd build/model && $(VVP) -n model_tb.vvp > model_tb.log 2>&1; status=$$?; \
 	    cat model_tb.log; test $$status -eq 0 && grep -q '^model_tb: PASS' model_tb.log
+	$(VERILATOR) --binary --timing -j 4 --Mdir build/model/verilator --top-module model_tb \
+	    -o model_tb model/delta_guard.sv tests/model_tb.sv > build/model/verilator.log 2>&1 \
+	    || { cat build/model/verilator.log; exit 1; }
+	cd build/model && ./verilator/model_tb > model_tb_verilator.log 2>&1; status=$$?; \
+	    cat model_tb_verilator.log; test $$status -eq 0 && grep -q '^model_tb: PASS' model_tb_verilator.log
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

@@ -15,7 +15,8 @@ module model_compare;
     localparam real sine_period_ns = 100e3;
     localparam int  sine_chords    = 800;
 
-    real pad, pad_slope, pad_rs, pad_v, pad_i, out, vdd, vss, ibias, settled;
+    real pad, pad_slope, pad_rs, pad_v, pad_v_slope, pad_i, pad_i_slope, out, out_slope;
+    real vdd, vss, ibias, settled;
     logic scr_down_on, scr_up_on;
     logic fired = 1'b0;
     integer file = 0;
@@ -23,8 +24,9 @@ module model_compare;
     string bench;
 
     delta_guard dut (
-        .pad(pad), .pad_slope(pad_slope), .pad_rs(pad_rs), .pad_v(pad_v), .pad_i(pad_i),
-        .out(out), .vdd(vdd), .vss(vss), .ibias(ibias),
+        .pad(pad), .pad_slope(pad_slope), .pad_rs(pad_rs),
+        .pad_v(pad_v), .pad_v_slope(pad_v_slope), .pad_i(pad_i), .pad_i_slope(pad_i_slope),
+        .out(out), .out_slope(out_slope), .vdd(vdd), .vss(vss), .ibias(ibias),
         .scr_down_on(scr_down_on), .scr_up_on(scr_up_on), .settled(settled)
     );
 
@@ -33,10 +35,13 @@ module model_compare;
 
     // ------------------------------------------------------------ record
     task automatic row;
-        $fdisplay(file, "%.12e %.12e %.12e", $realtime * 1e-9, out, pad_i);
+        real now;
+        now = $realtime;
+        $fdisplay(file, "%.12e %.12e %.12e", 1e-9 * now, out, pad_i);
     endtask
 
-    always @(out or pad_i)
+    // out and pad_i run on their chords to the next row
+    always @(out, out_slope, pad_i, pad_i_slope)
         if (file != 0)
             row();
 

@@ -6,23 +6,31 @@
 
 module model_ramp;
 
-    real pad, pad_slope, pad_rs, pad_v, pad_i, out, vdd, vss, ibias, settled;
+    real pad, pad_slope, pad_rs, pad_v, pad_v_slope, pad_i, pad_i_slope, out, out_slope;
+    real vdd, vss, ibias, settled;
     logic scr_down_on, scr_up_on;
     integer file = 0;
 
     delta_guard dut (
-        .pad(pad), .pad_slope(pad_slope), .pad_rs(pad_rs), .pad_v(pad_v), .pad_i(pad_i),
-        .out(out), .vdd(vdd), .vss(vss), .ibias(ibias),
+        .pad(pad), .pad_slope(pad_slope), .pad_rs(pad_rs),
+        .pad_v(pad_v), .pad_v_slope(pad_v_slope), .pad_i(pad_i), .pad_i_slope(pad_i_slope),
+        .out(out), .out_slope(out_slope), .vdd(vdd), .vss(vss), .ibias(ibias),
         .scr_down_on(scr_down_on), .scr_up_on(scr_up_on), .settled(settled)
     );
 
     // parameters of the corner, written by the model bench
     `include "model_params.svh"
 
-    // every point of the model
-    always @(out)
+    // every point of the model; out runs on its chord to the next row
+    task automatic row;
+        real now;
+        now = $realtime;
+        $fdisplay(file, "%.12e %.12e", 1e-9 * now, out);
+    endtask
+
+    always @(out, out_slope)
         if (file != 0)
-            $fdisplay(file, "%.12e %.12e", $realtime * 1e-9, out);
+            row();
 
     // 50 us at 0.3 V, then 2.4 V in 1 ms, as the ramp bench
     initial begin
@@ -44,7 +52,7 @@ module model_ramp;
         pad       = 2.7;
         pad_slope = 0.0;
         #50000;
-        $fdisplay(file, "%.12e %.12e", $realtime * 1e-9, out);
+        row();
         $fclose(file);
         file = 0;
         if (scr_down_on || scr_up_on)

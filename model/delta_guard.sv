@@ -13,8 +13,7 @@ module delta_guard #(
     parameter real extract_temp_c      = 27.0,       // C, of the diode parameters
     parameter real ibias_nominal       = 10e-6,      // A
     parameter real supply_min_v        = 4.5,        // V
-    parameter real tolerance_v         = 10e-6,      // V, out and pad read linearly between points
-    parameter real hold_v              = 1e-3,       // V, out and pad held between points
+    parameter real tolerance_v         = 10e-6,      // V, outputs on their chords between points
 
     // follower transfer
     parameter real offset_at_v         = 1.5,        // V, input where offset_v is taken
@@ -86,8 +85,11 @@ module delta_guard #(
     input  real pad_slope,  // its slope until its next change, V/s
     input  real pad_rs,     // its resistance, ohm
     output real pad_v,      // pad voltage
+    output real pad_v_slope,
     output real pad_i,      // current into the pad
+    output real pad_i_slope,
     output real out,
+    output real out_slope,  // V/s until the next change of out
     input  real vdd,
     input  real vss,
     input  real ibias,      // reference current into ibias
@@ -157,6 +159,14 @@ module delta_guard #(
         return $exp(x);
     endfunction
 
+    function automatic real magnitude(input real x);
+        return (x < 0.0) ? -x : x;
+    endfunction
+
+    function automatic real larger(input real x, input real y);
+        return (x > y) ? x : y;
+    endfunction
+
     function automatic real softplus(input real x);
         if (x > 30.0)
             return x + $exp(-x);
@@ -197,9 +207,9 @@ module delta_guard #(
                     low = vj;
                 // Newton where it shrinks the bracket fast, bisection otherwise
                 next = vj - f / df;
-                if (next <= low || next >= high || $abs(f / df) > 0.25 * (high - low))
+                if (next <= low || next >= high || magnitude(f / df) > 0.25 * (high - low))
                     next = 0.5 * (low + high);
-                if ($abs(next - vj) < 1e-13 || high - low < 1e-13)
+                if (magnitude(next - vj) < 1e-13 || high - low < 1e-13)
                     break;
                 vj = next;
             end
@@ -356,7 +366,7 @@ module delta_guard #(
     function automatic bit segment_holds(input real p, input real n, input real o);
         if (!network_quiet(p, n) || follower_kind(n, o) != seg_kind)
             return 1'b0;
-        return seg_kind != 0 || $abs(transfer(n) - seg_ug * n - seg_u0) < tolerance_v;
+        return seg_kind != 0 || magnitude(transfer(n) - seg_ug * n - seg_u0) < tolerance_v;
     endfunction
 
     // ------------------------------------------------------------ linear segment
@@ -577,28 +587,61 @@ module delta_guard #(
     // ------------------------------------------------------------ moving the state
     bit  linear_mode;
     real step_s;            // last accepted step
-    real horizon_s;         // next point due after state_time, 0 when none
+
+    // next stepped point, taken ahead so that the outputs show its chord
+    bit  ahead_valid = 1'b0;
+    real ahead_time, ahead_p, ahead_n, ahead_a, ahead_o;
 
     task automatic settle_sense(input real h);
         sense_v = supply_v + (sense_v - supply_v) * $exp(-h / sense_tau_s);
     endtask
 
-    task automatic show();
-        pad_v       = vp;
-        pad_i       = (source_v + source_slope * (state_time - source_time) - vp) / source_ohm;
-        out         = vo;
-        scr_down_on = down_on;
-        scr_up_on   = up_on;
-        settled     = sense_v;
+    // One stepped move from the state, at most limit long, shortened until
+    // both its error and the midpoint's distance from the chord are within
+    // tolerance_v. The state itself is left as it is.
+    task automatic try_step(input real limit, output real h,
+                            output real p2, output real n2, output real a2, output real o2);
+        real p, n, a, o, pm, nm, am, om, err;
+        forever begin
+            h = (step_s < limit) ? step_s : limit;
+            stepped_move(state_time, h, vp, vi, v1, vo, p, n, a, o);
+            stepped_move(state_time, 0.5 * h, vp, vi, v1, vo, pm, nm, am, om);
+            stepped_move(state_time + 0.5 * h, 0.5 * h, pm, nm, am, om, p2, n2, a2, o2);
+            err = larger(larger(magnitude(p2 - p), magnitude(o2 - o)),
+                         larger(magnitude(pm - 0.5 * (vp + p2)), magnitude(om - 0.5 * (vo + o2))));
+            if (err <= tolerance_v || h <= shortest_s)
+                break;
+            step_s = larger(0.5 * h, shortest_s);
+        end
+
+        // Wake times fall on whole picoseconds, so a step cut short by that
+        // rounding still counts as a full one.
+        if (err < 0.25 * tolerance_v && h > 0.5 * step_s && step_s < longest_s)
+            step_s = 2.0 * step_s;
+    endtask
+
+    task automatic take_step(input real h, input real p, input real n, input real a,
+                             input real o);
+        vp = p;
+        vi = n;
+        v1 = a;
+        vo = o;
+        settle_sense(h);
+        state_time += h;
+        update_scrs(state_time);
+        if (can_segment(vp, vi, vo)) begin
+            linear_mode = 1'b1;
+            start_segment();
+        end
     endtask
 
     // Moves the state to time t (s) with the inputs of the last point.
     task automatic move_to(input real t);
-        real h, p, n, a, o, p2, n2, a2, o2, pm, nm, am, om, err, low, high, p0, o0, moved;
+        real h, p, n, a, o, low, high;
         bit  progress;
         while (state_time < t) begin
             h = t - state_time;
-            if (h < 1e-16) begin
+            if (h < 1e-16 || (!linear_mode && h < shortest_s)) begin
                 settle_sense(h);
                 state_time = t;
                 break;
@@ -636,72 +679,70 @@ module delta_guard #(
                     settle_sense(h);
                     state_time = t;
                 end
+            end else if (ahead_valid && ahead_time <= t) begin
+                ahead_valid = 1'b0;
+                take_step(ahead_time - state_time, ahead_p, ahead_n, ahead_a, ahead_o);
             end else begin
-                if (step_s < h)
-                    h = step_s;
-                p0 = vp;
-                o0 = vo;
-                stepped_move(state_time, h, vp, vi, v1, vo, p, n, a, o);
-                stepped_move(state_time, 0.5 * h, vp, vi, v1, vo, pm, nm, am, om);
-                stepped_move(state_time + 0.5 * h, 0.5 * h, pm, nm, am, om, p2, n2, a2, o2);
-                err = p2 - p;
-                if (err < 0.0)
-                    err = -err;
-                if (o2 - o > err)
-                    err = o2 - o;
-                if (o - o2 > err)
-                    err = o - o2;
-                if (err > tolerance_v && h > shortest_s) begin
-                    step_s = (0.5 * h > shortest_s) ? 0.5 * h : shortest_s;
-                end else begin
-                    vp = p2;
-                    vi = n2;
-                    v1 = a2;
-                    vo = o2;
-                    settle_sense(h);
-                    state_time = (t - state_time - h < 1e-16) ? t : state_time + h;
-                    update_scrs(state_time);
-                    // Wake times fall on whole picoseconds, so a step cut short by
-                    // that rounding still counts as a full one.
-                    if (err < 0.25 * tolerance_v && h > 0.5 * step_s && step_s < longest_s)
-                        step_s = 2.0 * step_s;
-
-                    // held outputs move by hold_v at most from one point to the next
-                    moved = $abs(p2 - p0) > $abs(o2 - o0) ? $abs(p2 - p0) : $abs(o2 - o0);
-                    if (moved > 0.5 * hold_v && step_s > h * hold_v / moved)
-                        step_s = h * hold_v / moved;
-                    if (can_segment(vp, vi, vo)) begin
-                        linear_mode = 1'b1;
-                        start_segment();
-                    end
-                end
+                ahead_valid = 1'b0;
+                try_step(h, h, p, n, a, o);
+                take_step(h, p, n, a, o);
             end
         end
     endtask
 
+    // ------------------------------------------------------------ point spacing
+    task automatic holds_after(input real h, output bit holds);
+        real p, n, a, o;
+        segment_at(state_time + h - seg_origin, p, n, a, o);
+        holds = segment_holds(p, n, o);
+    endtask
+
+    // last time in (good, bad] at which the segment still holds, to 0.1 %
+    task automatic last_holding(input real good, input real bad, output real step);
+        bit holds;
+        while (bad - good > larger(1e-3 * bad, shortest_s)) begin
+            holds_after(0.5 * (good + bad), holds);
+            if (holds)
+                good = 0.5 * (good + bad);
+            else
+                bad = 0.5 * (good + bad);
+        end
+        step = larger(good, shortest_s);
+    endtask
+
     // Time after state_time of the next point, 0 when the state needs none.
-    // Points are spaced so that the held outputs stay within hold_v of the
-    // state, and so that the midpoint of each interval stays within
-    // tolerance_v of the chord, for a reader that interpolates.
+    // Between points the outputs are read on their chords, which stay within
+    // tolerance_v of the state, and no point lies past the end of the segment.
     task automatic next_point(output real step);
-        real h, p0, n0, a0, o0, p1, n1, a1, o1, pm, nm, am, om, err, rate;
-        bit  straight;
+        real h, p0, n0, a0, o0, p1, n1, a1, o1, pm, nm, am, om, err;
+        bit  straight, holds;
         if (!linear_mode) begin
-            step = (step_s > shortest_s) ? step_s : shortest_s;
+            try_step(longest_s, step, ahead_p, ahead_n, ahead_a, ahead_o);
+            ahead_time  = state_time + step;
+            ahead_valid = 1'b1;
             return;
         end
-        // A straight segment is read off its slopes.
+
+        // A straight segment needs a point only where it ends.
         segment_is_line(0.0, straight);
         if (straight) begin
-            rate = (seg_kind != 0) ? $abs(seg_rate) : $abs(seg_q1b);
-            if ($abs(seg_p1p) > rate)
-                rate = $abs(seg_p1p);
-            if (rate == 0.0)
+            if (seg_kind == 0 && seg_q1b == 0.0 && seg_p1p == 0.0 && seg_p1i == 0.0) begin
                 step = 0.0;
+                return;
+            end
+            h = 1e-6;
+            holds_after(h, holds);
+            while (holds && h < longest_s) begin
+                h = 2.0 * h;
+                holds_after(h, holds);
+            end
+            if (holds)
+                step = h;
             else
-                step = (hold_v / rate < longest_s) ? hold_v / rate : longest_s;
+                last_holding((h > 1e-6) ? 0.5 * h : 0.0, h, step);
             return;
         end
+
         h = (step_s > 0.0) ? 2.0 * step_s : 1e-6;
         if (h > longest_s)
             h = longest_s;
@@ -709,27 +750,60 @@ module delta_guard #(
         forever begin
             segment_at(state_time + h - seg_origin, p1, n1, a1, o1);
             segment_at(state_time + 0.5 * h - seg_origin, pm, nm, am, om);
-            err = $abs(om - 0.5 * (o0 + o1));
-            if ($abs(pm - 0.5 * (p0 + p1)) > err)
-                err = $abs(pm - 0.5 * (p0 + p1));
-            if ((err <= tolerance_v && $abs(o1 - o0) <= hold_v && $abs(p1 - p0) <= hold_v)
-                    || h <= shortest_s)
+            err = larger(magnitude(om - 0.5 * (o0 + o1)), magnitude(pm - 0.5 * (p0 + p1)));
+            if (err <= tolerance_v || h <= shortest_s)
                 break;
             h = 0.5 * h;
         end
         step_s = h;
-        step = h;
+        holds_after(h, holds);
+        if (holds)
+            step = h;
+        else
+            last_holding(0.0, h, step);
+    endtask
+
+    // ------------------------------------------------------------ outputs
+    // Each real output holds its value at the point and its slope on the
+    // chord to the next one.
+    task automatic show(input real h);
+        real p, n, a, o, pad_rate_v, out_rate;
+        if (linear_mode && h > 0.0) begin
+            segment_at(state_time + h - seg_origin, p, n, a, o);
+            pad_rate_v = (p - vp) / h;
+            out_rate   = (o - vo) / h;
+        end else if (linear_mode) begin
+            pad_rate_v = 0.0;
+            out_rate   = 0.0;
+        end else begin
+            pad_rate_v = (ahead_p - vp) / h;
+            out_rate   = (ahead_o - vo) / h;
+        end
+        pad_v       = vp;
+        pad_v_slope = pad_rate_v;
+        pad_i       = (source_v + source_slope * (state_time - source_time) - vp) / source_ohm;
+        pad_i_slope = (source_slope - pad_rate_v) / source_ohm;
+        out         = vo;
+        out_slope   = out_rate;
+        scr_down_on = down_on;
+        scr_up_on   = up_on;
+        settled     = sense_v;
     endtask
 
     // ------------------------------------------------------------ operating point
-    task automatic operating_point();
-        source_ohm   = (pad_rs > 1e-3) ? pad_rs : 1e-3;
+    task automatic take_inputs(input real t);
         source_v     = pad;
-        source_slope = 0.0;
-        source_time  = 0.0;
+        source_slope = pad_slope;
+        source_time  = t;
+        source_ohm   = larger(pad_rs, 1e-3);
         supply_v     = vdd;
         ground_v     = vss;
         bias_a       = ibias;
+    endtask
+
+    task automatic operating_point();
+        take_inputs(0.0);
+        source_slope = 0.0;
         down_on      = 1'b0;
         up_on        = 1'b0;
         vp = pad;
@@ -748,49 +822,67 @@ module delta_guard #(
     endtask
 
     // ------------------------------------------------------------ scheduling
-    // Inputs are taken at every change; the timer wakes the model for the next
-    // point the state needs, and a change of input re-arms it.
-    real  wake_at = -1.0;   // ns, negative when idle
-    event rearm;
+    // Inputs are taken at every change. Each point arms one wake for the next
+    // point that the state needs, and a later point voids it: a voided wake
+    // finds the count moved on and ends.
+    int unsigned point_count = 0;
+
+    // The time is read into a variable first, because $realtime times a
+    // constant comes out in whole time units under Verilator 5.046.
+    function automatic real seconds_now();
+        real ns;
+        ns = $realtime;
+        return 1e-9 * ns;
+    endfunction
 
     task automatic take_point(input bit inputs_changed);
         real now, h;
-        now = $realtime * 1e-9;
+        now = seconds_now();
         if (!started) begin
             operating_point();
             started = 1'b1;
-        end else if (!inputs_changed) begin
-            move_to(now);
         end else begin
             move_to(now);
-            source_v     = pad + 0.0;
-            source_slope = pad_slope;
-            source_time  = now;
-            source_ohm   = (pad_rs > 1e-3) ? pad_rs : 1e-3;
-            supply_v     = vdd;
-            ground_v     = vss;
-            bias_a       = ibias;
-            update_scrs(now);
+            if (inputs_changed) begin
+                take_inputs(now);
+                update_scrs(now);
+            end
             if (can_segment(vp, vi, vo)) begin
                 linear_mode = 1'b1;
                 start_segment();
-            end else begin
+            end else if (linear_mode || inputs_changed) begin
                 linear_mode = 1'b0;
                 step_s = 1e-11;
             end
         end
-        show();
         next_point(h);
-        if (h > 0.0 && h < shortest_s)
-            h = shortest_s;
-        wake_at = (h > 0.0) ? 1e9 * (state_time + h) : -1.0;
-        -> rearm;
+        show(h);
+        point_count++;
+        if (h > 0.0)
+            arm(1e12 * (state_time + h - seconds_now()), point_count);
+    endtask
+
+    // Delays are rounded up to whole picoseconds here, because a simulator
+    // may truncate a fraction of the precision to a zero delay.
+    task automatic arm(input real delay_ps, input int unsigned ticket);
+        real wait_ns;
+        wait_ns = 1e-3 * larger($ceil(delay_ps - 1e-3), 1.0);
+        fork
+            begin
+                #(wait_ns);
+                if (ticket == point_count)
+                    take_point(1'b0);
+            end
+        join_none
     endtask
 
     initial begin
         pad_v = 0.0;
+        pad_v_slope = 0.0;
         pad_i = 0.0;
+        pad_i_slope = 0.0;
         out = 0.0;
+        out_slope = 0.0;
         settled = 0.0;
         scr_down_on = 1'b0;
         scr_up_on = 1'b0;
@@ -808,24 +900,5 @@ module delta_guard #(
             inputs_pending = 1'b0;
             take_point(1'b1);
         end
-
-    always begin : timer
-        if (wake_at < 0.0)
-            @(rearm);
-        else begin
-            fork : waiter
-                begin
-                    #((wake_at > $realtime) ? wake_at - $realtime : 0.0);
-                    wake_at = -1.0;
-                    take_point(1'b0);
-                    disable waiter;
-                end
-                begin
-                    @(rearm);
-                    disable waiter;
-                end
-            join
-        end
-    end
 
 endmodule

@@ -46,7 +46,7 @@ module model_tb;
     localparam real rise       = 8e6;
     localparam real fall       = 14e6;
 
-    real t_pad, t_slope, t_pad_v, t_pad_i, t_out, t_settled;
+    real t_pad, t_slope, t_pad_v, t_pad_i, t_out, t_out_slope, t_settled;
     logic t_down, t_up;
     integer t_points = 0;
     delta_guard #(
@@ -60,14 +60,26 @@ module model_tb;
         .clamp_up_is_a(1e-20), .clamp_down_is_a(1e-20)
     ) transfer (
         .pad(t_pad), .pad_slope(t_slope), .pad_rs(source_ohm), .pad_v(t_pad_v),
-        .pad_i(t_pad_i), .out(t_out), .vdd(5.0), .vss(0.0), .ibias(10e-6),
+        .pad_i(t_pad_i), .out(t_out), .out_slope(t_out_slope),
+        .pad_v_slope(), .pad_i_slope(),
+        .vdd(5.0), .vss(0.0), .ibias(10e-6),
         .scr_down_on(t_down), .scr_up_on(t_up), .settled(t_settled)
     );
     integer t_out_points = 0;
+    real t_out_at = 0.0;
     always @(t_out, t_pad_v)
         t_points++;
-    always @(t_out)
+    always @(t_out, t_out_slope) begin
         t_out_points++;
+        t_out_at = $realtime;
+    end
+
+    // out read on its chord, as a sampling reader does
+    function automatic real read_out();
+        real now;
+        now = $realtime;
+        return t_out + t_out_slope * (now - t_out_at) * 1e-9;
+    endfunction
 
     // ------------------------------------------------------------ saturation
     // A rounded ceiling 0.5 V under VDD and a floor 30 mV over VSS, each with
@@ -85,7 +97,9 @@ module model_tb;
         .clamp_up_is_a(1e-20), .clamp_down_is_a(1e-20)
     ) saturation (
         .pad(s_pad), .pad_slope(0.0), .pad_rs(1.0), .pad_v(s_pad_v), .pad_i(s_pad_i),
-        .out(s_out), .vdd(5.0), .vss(0.0), .ibias(10e-6),
+        .out(s_out),
+        .pad_v_slope(), .pad_i_slope(), .out_slope(),
+        .vdd(5.0), .vss(0.0), .ibias(10e-6),
         .scr_down_on(s_down), .scr_up_on(s_up), .settled(s_settled)
     );
 
@@ -113,7 +127,9 @@ module model_tb;
         .clamp_up_is_a(1e-20), .clamp_down_is_a(1e-20)
     ) leak_hot (
         .pad(l_pad), .pad_slope(0.0), .pad_rs(1.0), .pad_v(l_hot_v), .pad_i(l_hot_i),
-        .out(l_hot_out), .vdd(5.0), .vss(0.0), .ibias(10e-6),
+        .out(l_hot_out),
+        .pad_v_slope(), .pad_i_slope(), .out_slope(),
+        .vdd(5.0), .vss(0.0), .ibias(10e-6),
         .scr_down_on(l_hot_down), .scr_up_on(l_hot_up), .settled(l_hot_s)
     );
 
@@ -125,7 +141,9 @@ module model_tb;
         .clamp_up_is_a(1e-20), .clamp_down_is_a(1e-20)
     ) leak_warm (
         .pad(l_pad), .pad_slope(0.0), .pad_rs(1.0), .pad_v(l_warm_v), .pad_i(l_warm_i),
-        .out(l_warm_out), .vdd(5.0), .vss(0.0), .ibias(10e-6),
+        .out(l_warm_out),
+        .pad_v_slope(), .pad_i_slope(), .out_slope(),
+        .vdd(5.0), .vss(0.0), .ibias(10e-6),
         .scr_down_on(l_warm_down), .scr_up_on(l_warm_up), .settled(l_warm_s)
     );
 
@@ -144,7 +162,9 @@ module model_tb;
         .clamp_up_is_a(1e-25), .clamp_down_is_a(1e-25)
     ) clamp (
         .pad(c_pad_src), .pad_slope(0.0), .pad_rs(1e3), .pad_v(c_pad_v), .pad_i(c_pad_i),
-        .out(c_out), .vdd(5.0), .vss(0.0), .ibias(10e-6),
+        .out(c_out),
+        .pad_v_slope(), .pad_i_slope(), .out_slope(),
+        .vdd(5.0), .vss(0.0), .ibias(10e-6),
         .scr_down_on(c_down), .scr_up_on(c_up), .settled(c_settled)
     );
 
@@ -165,7 +185,9 @@ module model_tb;
         .scr_up_trigger_v(100.0), .scr_up_ramp_trigger_v(100.0)
     ) down (
         .pad(d_pad), .pad_slope(0.0), .pad_rs(pulse_ohm), .pad_v(d_pad_v), .pad_i(d_pad_i),
-        .out(d_out), .vdd(15.0), .vss(0.0), .ibias(10e-6),
+        .out(d_out),
+        .pad_v_slope(), .pad_i_slope(), .out_slope(),
+        .vdd(15.0), .vss(0.0), .ibias(10e-6),
         .scr_down_on(d_down), .scr_up_on(d_up), .settled(d_settled)
     );
 
@@ -177,7 +199,9 @@ module model_tb;
         .scr_down_trigger_v(100.0), .scr_up_ramp_trigger_v(100.0)
     ) up (
         .pad(u_pad), .pad_slope(0.0), .pad_rs(pulse_ohm), .pad_v(u_pad_v), .pad_i(u_pad_i),
-        .out(u_out), .vdd(5.0), .vss(-15.0), .ibias(10e-6),
+        .out(u_out),
+        .pad_v_slope(), .pad_i_slope(), .out_slope(),
+        .vdd(5.0), .vss(-15.0), .ibias(10e-6),
         .scr_down_on(u_down), .scr_up_on(u_up), .settled(u_settled)
     );
 
@@ -209,47 +233,44 @@ module model_tb;
         #1000000;
         check("points over 1 ms of steady input", t_points - counted, 0, 0);
 
-        // slewing: 0.5 V to 2.5 V in 1 ns, slope read between 1 V and 2 V
+        // slewing: 0.5 V to 2.5 V in 1 ns, out read on its chords 50 ns and
+        // 150 ns after the edge, inside the slew
         t_slope = 2.0e9;
         #1;
         t_pad = 2.5;
         t_slope = 0.0;
-        wait (t_out >= 1.0);
-        t_first = $realtime;
-        v_first = t_out;
-        wait (t_out >= 2.0);
-        t_second = $realtime;
-        check("rising slew", (t_out - v_first) / ((t_second - t_first) * 1e-9), rise, 0.02 * rise);
+        #50;
+        v_first = read_out();
+        #100;
+        check("rising slew", (read_out() - v_first) / 100e-9, rise, 0.02 * rise);
         #20000;
         check("transfer at 2.5 V", t_out, 2.5 + 2e-3 - 2e-3 * (2.5 - 1.5), 5e-6);
         t_slope = -2.0e9;
         #1;
         t_pad = 0.5;
         t_slope = 0.0;
-        wait (t_out <= 2.0);
-        t_first = $realtime;
-        v_first = t_out;
-        wait (t_out <= 1.0);
-        t_second = $realtime;
-        check("falling slew", (v_first - t_out) / ((t_second - t_first) * 1e-9), fall, 0.02 * fall);
+        #30;
+        v_first = read_out();
+        #60;
+        check("falling slew", (v_first - read_out()) / 60e-9, fall, 0.02 * fall);
         #20000;
 
         // ramp at 10 mV/us: the lag is the slope times the source and series
         // time constants and 1 / wu of the closed loop, whose zero cancels
-        // out of the delay; the held output takes a point every hold_v
+        // out of the delay; a settled ramp is one straight segment
         slope = 1e4;
         t_start = $realtime;
         t_slope = slope;
         #10000;
         counted = t_out_points;
         #10000;
-        check("points over 10 us of a settled ramp", t_out_points - counted, 150, 50);
-        @(t_out);
-        source = t_pad + slope * ($realtime - t_start) * 1e-9;
+        check("points over 10 us of a settled ramp", t_out_points - counted, 0, 0);
+        t_second = $realtime;
+        source = t_pad + slope * (t_second - t_start) * 1e-9;
         lag = slope * (source_ohm * (c_pad + c_int) + r_series * c_int
             + 1.0 / (2.0 * pi * unity_hz));
         expected = source + 2e-3 - 2e-3 * (source - 1.5) - 0.998 * lag;
-        check("ramp lag", t_out, expected, 0.02 * lag);
+        check("ramp lag", read_out(), expected, 0.02 * lag);
         t_pad = source;
         t_slope = 0.0;
 
