@@ -4,6 +4,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib wrdata.tcl]
+source [file join $here lib ngspice.tcl]
 source [file join $here lib loop.tcl]
 source [file join $here lib snapback.tcl]
 source [file join $here lib model_fit.tcl]
@@ -65,40 +66,9 @@ proc model::simulate {deck name} {
     set folder [file join [setting DIR] $name]
     file delete -force $folder
     file mkdir $folder
-
-    set lines [split [read_text [file join $root $deck]] \n]
-    set body {}
-    foreach line [lrange $lines 1 end] {
-        if {[regexp {^\s*\.include\s+(\S+)} $line -> path] && [file pathtype $path] eq "relative"} {
-            set line ".include [file join $root $path]"
-        }
-        lappend body $line
-    }
-    write_text [file join $folder run.sp] [join [concat [list [lindex $lines 0] \
-        ".include [setting HEADER]" ".include [setting NETLIST]"] $body] \n]
-
-    # The osdi and the ngspice settings that sign-off decks run with.
-    write_text [file join $folder .spiceinit] [join [list \
-        "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set ngbehavior=hsa" \
-        "osdi '[file join $root build osdi scr.osdi]'"] \n]\n
-
-    set start [clock microseconds]
-    set status [catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]
-    dict set timing $name [expr {1e-6 * ([clock microseconds] - $start)}]
-    set log [read_text [file join $folder run.log]]
-    if {$status} {
-        error "$name: ngspice failed ($message), see $folder/run.log"
-    }
-    foreach pattern {{(?i)^\s*(pp)?error\s*:}
-                     {(?i)simulation\(s\) aborted}
-                     {(?i)timestep too small}
-                     {(?i)no such vector}
-                     {(?i)measurement failed}
-                     {(?i)draws .* at the operating point}} {
-        if {[regexp -line -- $pattern $log line]} {
-            error "$name: ngspice says '[string trim $line]', see $folder/run.log"
-        }
-    }
+    write_text [file join $folder run.sp] \
+        [ngspice::deck_text $root $deck [setting HEADER] [setting NETLIST]]
+    dict set timing $name [ngspice::run $folder [file join $root build osdi scr.osdi] $name]
     return $folder
 }
 

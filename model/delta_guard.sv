@@ -167,11 +167,17 @@ module delta_guard #(
         return (x > y) ? x : y;
     endfunction
 
+    // e^x for x <= 0, taken as zero far down, where the library's exp
+    // spends its time on underflow
+    function automatic real decay(input real x);
+        return (x < -80.0) ? 0.0 : $exp(x);
+    endfunction
+
     function automatic real softplus(input real x);
         if (x > 30.0)
-            return x + $exp(-x);
+            return x + decay(-x);
         if (x < -30.0)
-            return $exp(x);
+            return decay(x);
         return $ln(1.0 + $exp(x));
     endfunction
 
@@ -468,17 +474,18 @@ module delta_guard #(
         // cosh and sinh are formed from the two decays, which cannot overflow
         if (disc > 1e-12 * sigma * sigma) begin
             root = $sqrt(disc);
-            fast = $exp((sigma - root) * t);
-            slow = $exp((sigma + root) * t);
+            fast = decay((sigma - root) * t);
+            slow = decay((sigma + root) * t);
             c = 0.5 * (slow + fast);
             s = 0.5 * (slow - fast) / root;
         end else if (disc < -1e-12 * sigma * sigma) begin
             root = $sqrt(-disc);
-            c = $exp(sigma * t) * $cos(root * t);
-            s = $exp(sigma * t) * $sin(root * t) / root;
+            c = decay(sigma * t);
+            s = c * $sin(root * t) / root;
+            c = c * $cos(root * t);
         end else begin
-            c = $exp(sigma * t);
-            s = t * $exp(sigma * t);
+            c = decay(sigma * t);
+            s = t * c;
         end
         ma = (fa11 - sigma) * ha + fa12 * hb;
         mb = fa21 * ha + (fa22 - sigma) * hb;
@@ -490,13 +497,13 @@ module delta_guard #(
     task automatic segment_at(input real t, output real p, output real n,
                               output real a, output real o);
         real k1, k2, ha, hb;
-        k1 = $exp(seg_l1 * t);
-        k2 = $exp(seg_l2 * t);
+        k1 = decay(seg_l1 * t);
+        k2 = decay(seg_l2 * t);
         p = seg_p0p + seg_p1p * t + seg_r1p * k1 + seg_r2p * k2;
         n = seg_p0i + seg_p1i * t + seg_r1i * k1 + seg_r2i * k2;
         if (seg_kind != 0) begin
             a = seg_a0 + seg_rate * t;
-            o = seg_level + seg_rate * t + (seg_o0 - seg_level) * $exp(-pole_w * t);
+            o = seg_level + seg_rate * t + (seg_o0 - seg_level) * decay(-pole_w * t);
             return;
         end
         follower_response(t, seg_ha, seg_hb, ha, hb);
@@ -508,10 +515,10 @@ module delta_guard #(
     // its straight line.
     task automatic segment_is_line(input real t, output bit straight);
         real k1, k2, ha, hb, rest;
-        k1 = $exp(seg_l1 * t);
-        k2 = $exp(seg_l2 * t);
+        k1 = decay(seg_l1 * t);
+        k2 = decay(seg_l2 * t);
         if (seg_kind != 0)
-            rest = (seg_o0 - seg_level) * $exp(-pole_w * t);
+            rest = (seg_o0 - seg_level) * decay(-pole_w * t);
         else begin
             follower_response(t, seg_ha, seg_hb, ha, hb);
             rest = seg_e1b * k1 + seg_e2b * k2 + hb;
@@ -561,7 +568,7 @@ module delta_guard #(
     task automatic stepped_move(input real t0, input real h,
                                 input real p0, input real n0, input real a0, input real o0,
                                 output real p, output real n, output real a, output real o);
-        real e, u, rate, level, decay;
+        real e, u, rate, level, fade;
         e = source_v + source_slope * (t0 + h - source_time);
         solve_network(e, c_pad_f / h, c_int_f / h, p0, n0, p, n);
         u = transfer(n);
@@ -579,8 +586,8 @@ module delta_guard #(
 
             // out' = wp (v1 - out) + (wp/wz) v1', with v1 a ramp over the step
             level = a0 - rate / pole_w + rate / zero_w;
-            decay = $exp(-pole_w * h);
-            o = level + rate * h + (o0 - level) * decay;
+            fade = decay(-pole_w * h);
+            o = level + rate * h + (o0 - level) * fade;
         end
     endtask
 

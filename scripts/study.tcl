@@ -7,6 +7,7 @@ namespace eval study {
 }
 
 source [file join $study::root benches lib wrdata.tcl]
+source [file join $study::root benches lib ngspice.tcl]
 
 proc study::read_text {path} {
     set channel [open $path r]
@@ -173,57 +174,6 @@ proc study::simulate {folder config bench corner args} {
 }
 
 # ---------------------------------------------------------------- own runs
-# A deck of the copy as a run of its own: the title, the corner's header and
-# cells, then the body with the copy's include paths. Each {old new} pair
-# replaces one whole line, which must appear exactly once.
-proc study::deck_text {copy deck header cells {replacements {}}} {
-    set lines [split [read_text [file join $copy $deck]] \n]
-    set body {}
-    foreach line [lrange $lines 1 end] {
-        if {[regexp {^\s*\.include\s+(\S+)} $line -> path] && [file pathtype $path] eq "relative"} {
-            set line ".include [file join $copy $path]"
-        }
-        lappend body $line
-    }
-    foreach {old new} $replacements {
-        set found [lsearch -all -exact $body $old]
-        if {[llength $found] != 1} {
-            error "$deck holds [llength $found] lines '$old', not 1"
-        }
-        lset body [lindex $found 0] $new
-    }
-    join [concat [list [lindex $lines 0] ".include $header" ".include $cells"] $body] \n
-}
-
-# Lines of an ngspice log that void its run.
-proc study::check_log {text what} {
-    foreach pattern {{^\s*(pp)?error\s*:.*$}
-                     {^.*simulation\(s\) aborted.*$}
-                     {^.*timestep too small.*$}
-                     {^.*no such vector.*$}
-                     {^.*measurement failed.*$}} {
-        if {[regexp -nocase -line -- $pattern $text line]} {
-            error "$what: ngspice says '[string trim $line]'"
-        }
-    }
-}
-
-# Runs ngspice on run.sp in folder, with the settings of the sign-off decks
-# and the copy's SCR model, and returns its wall-clock seconds.
-proc study::timed_ngspice {copy folder} {
-    write_text [file join $folder .spiceinit] [join [list \
-        "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set ngbehavior=hsa" \
-        "osdi '[file join $copy build osdi scr.osdi]'"] \n]\n
-    set start [clock microseconds]
-    set status [catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]
-    set seconds [expr {1e-6 * ([clock microseconds] - $start)}]
-    if {$status} {
-        error "ngspice failed in $folder ($message)"
-    }
-    check_log [read_text [file join $folder run.log]] $folder
-    return $seconds
-}
-
 # Runs a compiled testbench in folder and returns its wall-clock seconds. Its
 # log must hold the line done.
 proc study::timed_vvp {folder binary plusargs done} {

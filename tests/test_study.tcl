@@ -81,7 +81,7 @@ write_file [file join $study_copy benches sine.spice] [join {
 } \n]
 
 check study_deck_text {
-    set lines [split [study::deck_text $study_copy benches/sine.spice /h/header.spice \
+    set lines [split [ngspice::deck_text $study_copy benches/sine.spice /h/header.spice \
         /h/cells.spice {".param sine_periods = 2" ".param sine_periods = 100"}] \n]
     expr {[lindex $lines 0] eq "sine of a test"
         && [lindex $lines 1] eq ".include /h/header.spice"
@@ -92,26 +92,29 @@ check study_deck_text {
 }
 
 check_error study_deck_line_missing {
-    study::deck_text $study_copy benches/sine.spice /h/header.spice /h/cells.spice \
+    ngspice::deck_text $study_copy benches/sine.spice /h/header.spice /h/cells.spice \
         {".param sine_periods = 3" ".param sine_periods = 100"}
 }
 
 check_error study_deck_line_twice {
     write_file [file join $study_copy benches twice.spice] \
         "title\n.param sine_periods = 2\n.param sine_periods = 2\n.end\n"
-    study::deck_text $study_copy benches/twice.spice /h/header.spice /h/cells.spice \
+    ngspice::deck_text $study_copy benches/twice.spice /h/header.spice /h/cells.spice \
         {".param sine_periods = 2" ".param sine_periods = 100"}
 }
 
 check study_clean_log {
-    study::check_log "Circuit: test\nNo. of Data Rows : 361\n" test
+    ngspice::check_log "Circuit: test\nNo. of Data Rows : 361\n" test
     expr 1
 }
 check_error study_log_error {
-    study::check_log "Circuit: test\nError: unknown subckt: xdut\n" test
+    ngspice::check_log "Circuit: test\nError: unknown subckt: xdut\n" test
 }
 check_error study_log_timestep {
-    study::check_log "doAnalyses: TRAN:  Timestep too small; time = 1e-06\n" test
+    ngspice::check_log "doAnalyses: TRAN:  Timestep too small; time = 1e-06\n" test
+}
+check_error study_log_operating_point {
+    ngspice::check_log "Note: xdut draws 3 mA at the operating point\n" test
 }
 
 check study_end_reached {
@@ -138,7 +141,7 @@ check study_timed_ngspice {
     file mkdir $folder
     write_file [file join $folder run.sp] \
         "rc\nv1 a 0 pwl(0 0 1u 1)\nr1 a b 1k\nc1 b 0 1n\n.control\ntran 10n 2u\nwrdata rc.txt v(b)\n.endc\n.end\n"
-    expr {[study::timed_ngspice $::root $folder] > 0}
+    expr {[ngspice::run $folder [file join $::root build osdi scr.osdi] rc] > 0}
 }
 check_error study_timed_ngspice_error {
     set folder [file join $::scratch study_ngspice_error]
@@ -146,7 +149,7 @@ check_error study_timed_ngspice_error {
     file mkdir $folder
     write_file [file join $folder run.sp] \
         "rc\nv1 a 0 1\nxr1 a b nothing\n.control\ntran 10n 2u\n.endc\n.end\n"
-    study::timed_ngspice $::root $folder
+    ngspice::run $folder [file join $::root build osdi scr.osdi] rc
 }
 
 set study_vvp [file join $::scratch study_vvp]
