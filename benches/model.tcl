@@ -17,7 +17,8 @@ namespace eval model {
     # every parameter that model::parameters returns
     variable names {
         temp_c extract_temp_c
-        offset_at_v offset_v gain out_low_v knee_low_v out_high_drop_v knee_high_v
+        offset_at_v offset_v gain curvature out_low_v knee_low_v
+        out_high_drop_v knee_high_v ceiling_rise_v
         slew_rise slew_fall loop_unity_hz loop_pole_hz loop_zero_hz
         r_series_ohm c_pad_f c_int_f
         leak_floor_a leak_floor_s leak_hot_a leak_hot_s leak_activation_ev
@@ -134,9 +135,21 @@ proc model::transfer {} {
     set folder [simulate benches/model/transfer.spice transfer]
     set rows [columns [file join $folder transfer.txt] {v(pad) v(xcore.in_int) v(out)}]
     set result [model_fit::transfer $rows [setting VDD]]
-    lassign [model_fit::transfer_residual $rows $result [setting VDD]] largest where
+    set following [model_fit::following $rows]
+    lassign [model_fit::transfer_residual $following $result [setting VDD]] largest where
     report transfer_fit_mv [expr {1e3 * $largest}]
     report transfer_fit_at_v $where
+
+    # rows where the clamp holds IN_INT, which the fit leaves out
+    set clamped {}
+    foreach row $rows {
+        if {[lsearch -exact $following $row] < 0} {
+            lappend clamped $row
+        }
+    }
+    lassign [model_fit::transfer_residual $clamped $result [setting VDD]] largest where
+    report transfer_clamped_mv [expr {1e3 * $largest}]
+    report transfer_clamped_at_v $where
     return $result
 }
 

@@ -18,12 +18,14 @@ module delta_guard #(
 
     // follower transfer
     parameter real offset_at_v         = 1.5,        // V, input where offset_v is taken
-    parameter real offset_v            = 7.074e-06,  // V, out - in at offset_at_v
+    parameter real offset_v            = 1.511e-06,  // V, out - in at offset_at_v
     parameter real gain                = 0.999988,   // V/V
-    parameter real out_low_v           = 0.02465,    // V above vss, floor of the output
-    parameter real knee_low_v          = 0.01692,    // V, rounding of the floor
-    parameter real out_high_drop_v     = 0.4646,     // V below vdd, ceiling of the output
-    parameter real knee_high_v         = 0.1367,     // V, rounding of the ceiling
+    parameter real curvature           = 1.162e-05,  // 1/V, about offset_at_v
+    parameter real out_low_v           = 0.02528,    // V above vss, floor of the output
+    parameter real knee_low_v          = 0.01609,    // V, rounding of the floor
+    parameter real out_high_drop_v     = 0.621,      // V below vdd, knee of the ceiling
+    parameter real knee_high_v         = 0.07637,    // V, rounding of the ceiling
+    parameter real ceiling_rise_v      = 0.05261,    // V, log rise of the ceiling past its knee
 
     // follower loop: T(s) = wu (1 + s/wz) / (s (1 + s/wp)), slewing at the integrator
     parameter real loop_unity_hz       = 1.07e+07,   // Hz, 10 pF load
@@ -273,17 +275,21 @@ module delta_guard #(
     endfunction
 
     function automatic real line_of(input real v);
-        return v + offset_v + (gain - 1.0) * (v - offset_at_v);
+        return v + offset_v + (gain - 1.0) * (v - offset_at_v)
+            + curvature * (v - offset_at_v) * (v - offset_at_v);
     endfunction
 
+    // Past the knee of the ceiling the output of a slow ramp still climbs,
+    // as the log of the overdrive, while the falling tail current slews it.
     function automatic real transfer(input real v);
-        real low, high, floor_v;
+        real low, high, floor_v, over;
         if (!powered())
             return ground_v;
         low     = ground_v + out_low_v;
         high    = supply_v - out_high_drop_v;
         floor_v = low + knee_low_v * softplus((line_of(v) - low) / knee_low_v);
-        return high - knee_high_v * softplus((high - floor_v) / knee_high_v);
+        over    = knee_high_v * softplus((floor_v - high) / knee_high_v);
+        return floor_v - over + ceiling_rise_v * $ln(1.0 + over / ceiling_rise_v);
     endfunction
 
     // ------------------------------------------------------------ scr states

@@ -50,7 +50,7 @@ module model_tb;
     logic t_down, t_up;
     integer t_points = 0;
     delta_guard #(
-        .offset_v(2e-3), .gain(0.998),
+        .offset_v(2e-3), .gain(0.998), .curvature(0.0),
         .out_low_v(0.03), .knee_low_v(1e-3), .out_high_drop_v(0.5), .knee_high_v(1e-3),
         .leak_floor_a(0.0), .leak_floor_s(0.0), .leak_hot_a(0.0), .leak_hot_s(0.0),
         .r_series_ohm(r_series), .c_pad_f(c_pad), .c_int_f(c_int),
@@ -70,16 +70,20 @@ module model_tb;
         t_out_points++;
 
     // ------------------------------------------------------------ saturation
-    // A rounded ceiling 0.5 V under VDD and a floor 30 mV over VSS, each with
-    // a 20 mV knee, read with a stiff source past each end.
-    localparam real s_drop = 0.5;
-    localparam real s_low  = 0.03;
-    localparam real s_knee = 0.02;
+    // A rounded ceiling 0.5 V under VDD that rises as 50 mV times the log
+    // of the overdrive, and a floor 30 mV over VSS, each with a 20 mV knee,
+    // on a line bent by 1 mV/V^2 about 1.5 V, read with a stiff source.
+    localparam real s_drop  = 0.5;
+    localparam real s_low   = 0.03;
+    localparam real s_knee  = 0.02;
+    localparam real s_rise  = 0.05;
+    localparam real s_curve = 1e-3;
     real s_pad, s_pad_v, s_pad_i, s_out, s_settled;
     logic s_down, s_up;
     delta_guard #(
-        .offset_v(0.0), .gain(1.0), .out_low_v(s_low), .knee_low_v(s_knee),
-        .out_high_drop_v(s_drop), .knee_high_v(s_knee),
+        .offset_v(0.0), .gain(1.0), .curvature(s_curve), .out_low_v(s_low),
+        .knee_low_v(s_knee), .out_high_drop_v(s_drop), .knee_high_v(s_knee),
+        .ceiling_rise_v(s_rise),
         .leak_floor_a(0.0), .leak_floor_s(0.0), .leak_hot_a(0.0), .leak_hot_s(0.0),
         .vss_diode_is_a(1e-20), .vdd_diode_is_a(1e-20),
         .clamp_up_is_a(1e-20), .clamp_down_is_a(1e-20)
@@ -89,11 +93,16 @@ module model_tb;
         .scr_down_on(s_down), .scr_up_on(s_up), .settled(s_settled)
     );
 
+    function automatic real bent(input real v);
+        return v + s_curve * (v - 1.5) * (v - 1.5);
+    endfunction
+
     function automatic real rounded(input real v);
-        real floor_v, high;
+        real floor_v, high, over;
         high    = 5.0 - s_drop;
-        floor_v = s_low + s_knee * $ln(1.0 + $exp((v - s_low) / s_knee));
-        return high - s_knee * $ln(1.0 + $exp((high - floor_v) / s_knee));
+        floor_v = s_low + s_knee * $ln(1.0 + $exp((bent(v) - s_low) / s_knee));
+        over    = s_knee * $ln(1.0 + $exp((floor_v - high) / s_knee));
+        return floor_v - over + s_rise * $ln(1.0 + over / s_rise);
     endfunction
 
     // ------------------------------------------------------------ leakage
@@ -256,12 +265,17 @@ module model_tb;
         // rounded floor and ceiling past each end
         #20000;
         check("transfer at 1 V", s_out, rounded(1.0), 1e-6);
+        check("curvature at 1 V", s_out, 1.0 + 0.25e-3, 1e-6);
         s_pad = 4.5;
         #20000;
         check("knee at the ceiling", s_out, rounded(4.5), 1e-6);
         s_pad = 5.2;
         #20000;
         check("saturated above the range", s_out, rounded(5.2), 1e-6);
+        s_pad = 5.8;
+        #20000;
+        check("log rise above the range", s_out,
+              4.5 + s_rise * $ln(1.0 + (bent(5.8) - 4.5) / s_rise), 1e-6);
         s_pad = 0.03;
         #20000;
         check("knee at the floor", s_out, rounded(0.03), 1e-6);

@@ -56,8 +56,8 @@ check_error model_least_squares_bad_bounds {
 # ---------------------------------------------------------------- transfer
 # out from transfer_out over a pad sweep 1 V past each rail; IN_INT follows
 # the pad, held by the clamps 0.6 V past each rail
-set transfer_known [dict create offset_at_v 1.5 offset_v 2e-3 gain 0.998 \
-    out_low_v 0.03 knee_low_v 0.015 out_high_drop_v 0.45 knee_high_v 0.04]
+set transfer_known [dict create offset_at_v 1.5 offset_v 2e-3 gain 0.998 curvature 4e-5 \
+    out_low_v 0.03 knee_low_v 0.015 out_high_drop_v 0.6 knee_high_v 0.07 ceiling_rise_v 0.05]
 
 proc transfer_rows {parameters supply {bump_at {}} {bump 0.0}} {
     set rows {}
@@ -73,32 +73,56 @@ proc transfer_rows {parameters supply {bump_at {}} {bump 0.0}} {
     return $rows
 }
 
+proc transfer_recovered {result known} {
+    expr {[near [dict get $result offset_v] [dict get $known offset_v] 1e-6]
+        && [near [dict get $result gain] [dict get $known gain] 1e-6]
+        && [near [dict get $result curvature] [dict get $known curvature] 1e-7]
+        && [near [dict get $result out_low_v] [dict get $known out_low_v] 1e-5]
+        && [relative [dict get $result knee_low_v] [dict get $known knee_low_v] 1e-3]
+        && [near [dict get $result out_high_drop_v] [dict get $known out_high_drop_v] 1e-5]
+        && [relative [dict get $result knee_high_v] [dict get $known knee_high_v] 1e-3]
+        && [relative [dict get $result ceiling_rise_v] [dict get $known ceiling_rise_v] 1e-3]}
+}
+
 check model_transfer_known_answer {
-    set result [model_fit::transfer [transfer_rows $transfer_known 5.0] 5.0]
-    expr {[near [dict get $result offset_v] 2e-3 1e-6]
-        && [near [dict get $result gain] 0.998 1e-6]
-        && [near [dict get $result out_low_v] 0.03 1e-5]
-        && [relative [dict get $result knee_low_v] 0.015 1e-3]
-        && [near [dict get $result out_high_drop_v] 0.45 1e-5]
-        && [relative [dict get $result knee_high_v] 0.04 1e-3]}
+    transfer_recovered [model_fit::transfer [transfer_rows $transfer_known 5.0] 5.0] $transfer_known
 }
 
 check model_transfer_other_corner {
-    set known [dict merge $transfer_known {offset_v -3e-3 out_low_v 0.05 knee_low_v 0.03
-        out_high_drop_v 0.2 knee_high_v 0.01}]
-    set result [model_fit::transfer [transfer_rows $known 4.5] 4.5]
-    expr {[near [dict get $result offset_v] -3e-3 1e-6]
-        && [near [dict get $result out_low_v] 0.05 1e-5]
-        && [relative [dict get $result knee_low_v] 0.03 1e-3]
-        && [near [dict get $result out_high_drop_v] 0.2 1e-5]
-        && [relative [dict get $result knee_high_v] 0.01 1e-3]}
+    set known [dict merge $transfer_known {offset_v -3e-3 curvature -2e-5 out_low_v 0.05
+        knee_low_v 0.02 out_high_drop_v 0.3 knee_high_v 0.04 ceiling_rise_v 0.15}]
+    transfer_recovered [model_fit::transfer [transfer_rows $known 4.5] 4.5] $known
+}
+
+# The output climbs 60 mV while the clamp holds IN_INT, and the fit is unmoved.
+check model_transfer_clamped_rows_left_out {
+    set rows {}
+    foreach row [transfer_rows $transfer_known 5.0] {
+        lassign $row pad in out
+        if {$pad > 5.6} {
+            set out [expr {$out + 0.1 * ($pad - 5.6)}]
+        }
+        lappend rows [list $pad $in $out]
+    }
+    transfer_recovered [model_fit::transfer $rows 5.0] $transfer_known
 }
 
 check model_transfer_floor_and_ceiling {
     set low  [model_fit::transfer_out -0.6 $transfer_known 5.0]
     set high [model_fit::transfer_out 5.6 $transfer_known 5.0]
     set middle [model_fit::transfer_out 1.5 $transfer_known 5.0]
-    expr {[near $low 0.03 1e-9] && [near $high 4.55 1e-6] && [near $middle 1.502 1e-9]}
+    set bent [model_fit::transfer_out 0.5 $transfer_known 5.0]
+
+    # far past the knee, the knee of the ceiling plus the log of the overdrive
+    set line [expr {5.6 + 2e-3 - 2e-3 * 4.1 + 4e-5 * 4.1 * 4.1}]
+    set climb [expr {4.4 + 0.05 * log(1.0 + ($line - 4.4) / 0.05)}]
+    expr {[near $low 0.03 1e-9] && [near $high $climb 1e-7] && [near $middle 1.502 1e-9]
+        && [near $bent [expr {0.5 + 2e-3 + 2e-3 + 4e-5}] 1e-9]}
+}
+
+check model_transfer_following {
+    set rows {{-1.0 -0.6 0.03} {0.5 0.5 0.5} {2.0 1.9995 2.0} {5.0 4.998 4.5} {6.0 5.6 4.6}}
+    expr {[model_fit::following $rows] eq {{0.5 0.5 0.5} {2.0 1.9995 2.0}}}
 }
 
 check_error model_transfer_inside_rails {
@@ -110,8 +134,19 @@ check_error model_transfer_inside_rails {
     }
     model_fit::transfer $rows 5.0
 }
+check_error model_transfer_clamped_below_supply {
+    set rows {}
+    foreach row [transfer_rows $transfer_known 5.0] {
+        lassign $row pad in out
+        lappend rows [list $pad [expr {min($in, 4.9)}] $out]
+    }
+    model_fit::transfer $rows 5.0
+}
 check_error model_transfer_garbled {
     model_fit::transfer [lreplace [transfer_rows $transfer_known 5.0] 250 250 {1.5 1.5 x}] 5.0
+}
+check_error model_transfer_garbled_beyond {
+    model_fit::transfer [lreplace [transfer_rows $transfer_known 5.0] 650 650 {5.5 5.6 nan}] 5.0
 }
 check_error model_transfer_two_columns {
     set rows {}

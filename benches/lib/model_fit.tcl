@@ -240,30 +240,39 @@ proc model_fit::least_squares {residuals start {lower {}} {upper {}} {rounds 300
 
 # ---------------------------------------------------------------- transfer
 # rows are {pad in_int out} with the pad swept from more than beyond below
-# VSS to more than beyond above the supply. Gain and offset come from the
-# line of out against IN_INT over low to high, with the offset taken at
-# offset_at. The soft floor and the soft ceiling of transfer_out are then
-# fitted over the whole sweep.
+# VSS to more than beyond above the supply. Gain, offset and curvature come
+# from a parabola of out against IN_INT over low to high, taken about
+# offset_at. The soft floor and the ceiling of transfer_out are then fitted
+# over the rows where IN_INT is within follow of the pad.
+#
+# Above the input range the tail leaves saturation and the output only
+# climbs as fast as the falling tail current slews it, so on a slow ramp the
+# ceiling keeps rising as ceiling_rise_v times the log of the overdrive.
+# Once the clamp holds IN_INT the output still climbs with time alone, which
+# no transfer of IN_INT can follow, so those rows are left out.
 proc model_fit::softplus {x} {
     expr {max($x, 0.0) + log(1.0 + exp(-abs($x)))}
 }
 
 proc model_fit::transfer_out {in parameters supply} {
-    foreach name {offset_at_v offset_v gain out_low_v knee_low_v out_high_drop_v knee_high_v} {
+    foreach name {offset_at_v offset_v gain curvature out_low_v knee_low_v
+            out_high_drop_v knee_high_v ceiling_rise_v} {
         set $name [dict get $parameters $name]
     }
-    set line [expr {$in + $offset_v + ($gain - 1.0) * ($in - $offset_at_v)}]
+    set from [expr {$in - $offset_at_v}]
+    set line [expr {$in + $offset_v + ($gain - 1.0) * $from + $curvature * $from * $from}]
     set bottom [expr {$out_low_v
         + $knee_low_v * [softplus [expr {($line - $out_low_v) / $knee_low_v}]]}]
     set high [expr {$supply - $out_high_drop_v}]
-    expr {$high - $knee_high_v * [softplus [expr {($high - $bottom) / $knee_high_v}]]}
+    set over [expr {$knee_high_v * [softplus [expr {($bottom - $high) / $knee_high_v}]]}]
+    expr {$bottom - $over + $ceiling_rise_v * log(1.0 + $over / $ceiling_rise_v)}
 }
 
 proc model_fit::transfer_errors {rows fixed supply values} {
-    lassign $values out_low log_knee_low drop log_knee_high
+    lassign $values out_low log_knee_low drop log_knee_high log_rise
     set parameters [dict merge $fixed [dict create out_low_v $out_low \
         knee_low_v [expr {exp($log_knee_low)}] out_high_drop_v $drop \
-        knee_high_v [expr {exp($log_knee_high)}]]]
+        knee_high_v [expr {exp($log_knee_high)}] ceiling_rise_v [expr {exp($log_rise)}]]]
     set errors {}
     foreach row $rows {
         lassign $row pad in out
@@ -272,8 +281,9 @@ proc model_fit::transfer_errors {rows fixed supply values} {
     return $errors
 }
 
-proc model_fit::transfer {rows supply {low 0.3} {high 2.7} {offset_at 1.5} {beyond 0.95}} {
-    set inside {}
+# the rows where IN_INT is within follow of the pad
+proc model_fit::following {rows {follow 1e-3}} {
+    set result {}
     foreach row $rows {
         if {[llength $row] != 3} {
             error "transfer row '$row' is not pad, IN_INT, out"
@@ -282,8 +292,21 @@ proc model_fit::transfer {rows supply {low 0.3} {high 2.7} {offset_at 1.5} {beyo
         finite $pad "pad voltage"
         finite $in "IN_INT voltage"
         finite $out "output"
+        if {abs($pad - $in) <= $follow} {
+            lappend result $row
+        }
+    }
+    return $result
+}
+
+proc model_fit::transfer {rows supply {low 0.3} {high 2.7} {offset_at 1.5} {beyond 0.95}
+        {follow 1e-3}} {
+    set following [following $rows $follow]
+    set inside {}
+    foreach row $rows {
+        lassign $row pad in out
         if {$in >= $low - 1e-9 && $in <= $high + 1e-9} {
-            lappend inside [list $in $out]
+            lappend inside [list [expr {$in - $offset_at}] $out]
         }
     }
     if {[llength $inside] < 10} {
@@ -294,23 +317,59 @@ proc model_fit::transfer {rows supply {low 0.3} {high 2.7} {offset_at 1.5} {beyo
     if {$first > -$beyond || $last < $supply + $beyond} {
         error "the sweep runs from $first to $last V, not $beyond V past each rail"
     }
-    lassign [line $inside] intercept gain
-    set fixed [dict create offset_at_v $offset_at gain $gain \
-        offset_v [expr {$intercept + $gain * $offset_at - $offset_at}]]
+    set reach -inf
+    foreach row $following {
+        set reach [expr {max($reach, [lindex $row 1])}]
+    }
+    if {$reach < $supply} {
+        error "IN_INT follows the pad only up to $reach V, not past the supply"
+    }
 
+    # parabola about offset_at
+    set moments [lrepeat 5 0.0]
+    set products [lrepeat 3 0.0]
+    foreach point $inside {
+        lassign $point x y
+        for {set power 0} {$power <= 4} {incr power} {
+            lset moments $power [expr {[lindex $moments $power] + $x ** $power}]
+        }
+        for {set power 0} {$power <= 2} {incr power} {
+            lset products $power [expr {[lindex $products $power] + $y * $x ** $power}]
+        }
+    }
+    set normal {}
+    for {set row 0} {$row <= 2} {incr row} {
+        lappend normal [lrange $moments $row [expr {$row + 2}]]
+    }
+    lassign [solve $normal $products] at_offset gain curvature
+    set fixed [dict create offset_at_v $offset_at gain $gain curvature $curvature \
+        offset_v [expr {$at_offset - $offset_at}]]
+
+    # Each start puts the knee of the ceiling at a few depths below the
+    # highest output, and the best fit wins.
     set out_min inf
     set out_max -inf
-    foreach row $rows {
+    foreach row $following {
         set out_min [expr {min($out_min, [lindex $row 2])}]
         set out_max [expr {max($out_max, [lindex $row 2])}]
     }
-    set start [list $out_min [expr {log(0.02)}] [expr {$supply - $out_max}] [expr {log(0.02)}]]
-    set lower [list -1.0 [expr {log(1e-4)}] -1.0 [expr {log(1e-4)}]]
-    set upper [list $supply 0.0 $supply 0.0]
-    lassign [least_squares [list model_fit::transfer_errors $rows $fixed $supply] \
-        $start $lower $upper] out_low log_knee_low drop log_knee_high
+    set lower [list -1.0 [expr {log(1e-4)}] -1.0 [expr {log(1e-4)}] [expr {log(1e-4)}]]
+    set upper [list $supply 0.0 $supply 0.0 0.0]
+    set best {}
+    foreach depth {0.0 0.1 0.3} {
+        set start [list $out_min [expr {log(0.02)}] [expr {$supply - $out_max + $depth}] \
+            [expr {log(0.05)}] [expr {log(0.05)}]]
+        set values [least_squares [list model_fit::transfer_errors $following $fixed $supply] \
+            $start $lower $upper]
+        set cost [sum_squares [transfer_errors $following $fixed $supply $values]]
+        if {$best eq {} || $cost < [lindex $best 0]} {
+            set best [list $cost $values]
+        }
+    }
+    lassign [lindex $best 1] out_low log_knee_low drop log_knee_high log_rise
     dict merge $fixed [dict create out_low_v $out_low knee_low_v [expr {exp($log_knee_low)}] \
-        out_high_drop_v $drop knee_high_v [expr {exp($log_knee_high)}]]
+        out_high_drop_v $drop knee_high_v [expr {exp($log_knee_high)}] \
+        ceiling_rise_v [expr {exp($log_rise)}]]
 }
 
 # Largest |model - out| over the rows, and the IN_INT voltage where it is.
