@@ -174,14 +174,14 @@ proc study::simulate {folder config bench corner args} {
 }
 
 # ---------------------------------------------------------------- own runs
-# Runs a compiled testbench in folder and returns its wall-clock seconds. Its
-# log must hold the line done.
-proc study::timed_vvp {folder binary plusargs done} {
+# Runs a model's testbench in folder, as command with plusargs, and returns
+# its wall-clock seconds. Its log must hold the line done.
+proc study::timed_model {folder command plusargs done} {
     set start [clock microseconds]
-    set status [catch {exec sh -c "cd '$folder' && vvp -n $binary $plusargs > run.log 2>&1"} message]
+    set status [catch {exec sh -c "cd '$folder' && $command $plusargs > run.log 2>&1"} message]
     set seconds [expr {1e-6 * ([clock microseconds] - $start)}]
     if {$status || ![regexp -line "^[string map {. \\.} $done]\$" [read_text [file join $folder run.log]]]} {
-        error "vvp failed in $folder, see its run.log"
+        error "the model failed in $folder, see its run.log"
     }
     return $seconds
 }

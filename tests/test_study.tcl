@@ -135,7 +135,7 @@ check_error study_end_missing {
 }
 
 # ---------------------------------------------------------------- timed runs
-check study_timed_ngspice {
+check ngspice_run {
     set folder [file join $::scratch study_ngspice]
     file delete -force $folder
     file mkdir $folder
@@ -143,7 +143,7 @@ check study_timed_ngspice {
         "rc\nv1 a 0 pwl(0 0 1u 1)\nr1 a b 1k\nc1 b 0 1n\n.control\ntran 10n 2u\nwrdata rc.txt v(b)\n.endc\n.end\n"
     expr {[ngspice::run $folder [file join $::root build osdi scr.osdi] rc] > 0}
 }
-check_error study_timed_ngspice_error {
+check_error ngspice_run_error {
     set folder [file join $::scratch study_ngspice_error]
     file delete -force $folder
     file mkdir $folder
@@ -159,9 +159,9 @@ write_file [file join $study_vvp done.sv] \
     "module done; initial begin \$display(\"speed_case: done\"); \$finish; end endmodule\n"
 exec iverilog -g2012 -o [file join $study_vvp done.vvp] [file join $study_vvp done.sv]
 
-check study_timed_vvp {
-    expr {[study::timed_vvp $study_vvp done.vvp +case=1 "speed_case: done"] > 0}
+check study_timed_model {
+    expr {[study::timed_model $study_vvp "vvp -n done.vvp" +case=1 "speed_case: done"] > 0}
 }
-check_error study_timed_vvp_not_done {
-    study::timed_vvp $study_vvp done.vvp +case=1 "other_case: done"
+check_error study_timed_model_not_done {
+    study::timed_model $study_vvp "vvp -n done.vvp" +case=1 "other_case: done"
 }
