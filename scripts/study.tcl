@@ -81,6 +81,9 @@ proc study::parse_sim {bench text} {
     set rows {}
     foreach line [split $text \n] {
         if {$figures eq {} && [regexp "^$bench \[^:\]*: (.+)$" $line -> list]} {
+            # signoff ends a long list with "and N more", which are then not
+            # in the dict and fail where they are asked for
+            regexp {^(.*) and \d+ more$} $list -> list
             set figures [dict create]
             foreach pair [split $list ,] {
                 if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]

@@ -16,6 +16,15 @@ check study_parse_figures {
         && [dict get $figures rails_late_v] == 4.1}
 }
 
+check study_parse_long_list {
+    set figures [dict get [study::parse_sim model "model tt: a_mv=1.5, b_mv=2, c_pct=6.2 and 2 more\n"] figures]
+    expr {[dict size $figures] == 3 && [dict get $figures c_pct] == 6.2}
+}
+
+check_error study_parse_garbled_count {
+    study::parse_sim model "model tt: a_mv=1.5, b_mv=2 and some more\n"
+}
+
 check study_parse_rows {
     set rows [dict get [study::parse_sim hbm_ps $sim_output] rows]
     lassign [lindex $rows 1] name status value unit bounds where
