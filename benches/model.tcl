@@ -18,7 +18,8 @@ namespace eval model {
     variable names {
         temp_c extract_temp_c
         offset_at_v offset_v gain out_low_v knee_low_v out_high_drop_v knee_high_v
-        slew_rise slew_fall loop_unity_hz loop_pole_hz loop_zero_hz
+        slew_rise slew_fall slew_rise_coupling slew_fall_coupling
+        loop_unity_hz loop_pole_hz loop_zero_hz
         r_series_ohm c_pad_f c_int_f
         leak_floor_a leak_floor_s leak_hot_a leak_hot_s leak_activation_ev
         vss_diode_is_a vss_diode_n vss_diode_rs_ohm vss_diode_rwell_ohm vss_diode_iwell_a
@@ -140,9 +141,16 @@ proc model::transfer {} {
     return $result
 }
 
-proc model::slew {} {
+# IN_INT follows the stiff pad source through R_ser and C_int alone.
+proc model::slew {r_series c_int loop} {
     set folder [simulate benches/model/slew.spice slew]
-    model_fit::slew [columns [file join $folder slew.txt] {time v(out)}] 1e-6 6e-6
+    set tau_int [expr {$r_series * $c_int}]
+    set frequencies {}
+    foreach name {loop_unity_hz loop_pole_hz loop_zero_hz} {
+        lappend frequencies [dict get $loop $name]
+    }
+    model_fit::slew [columns [file join $folder slew.txt] {time v(pad) v(out)}] 1e-6 6e-6 \
+        $tau_int $frequencies
 }
 
 proc model::network {r_series} {
@@ -262,8 +270,13 @@ proc model::parameters {} {
     variable names
     set parameters [dict create temp_c [setting TEMP] extract_temp_c [setting TEMP]]
     set clamp [clamp]
-    foreach part [list [transfer] [slew] $clamp [network [dict get $clamp r_series_ohm]] \
-            [leakage] [loop] [sense] [scr scr_down] [scr scr_up 1]] {
+    set transfer [transfer]
+    set network [network [dict get $clamp r_series_ohm]]
+    set leakage [leakage]
+    set loop [loop]
+    set slew [slew [dict get $clamp r_series_ohm] [dict get $network c_int_f] $loop]
+    foreach part [list $transfer $slew $clamp $network $leakage $loop \
+            [sense] [scr scr_down] [scr scr_up 1]] {
         set parameters [dict merge $parameters $part]
     }
 

@@ -29,8 +29,10 @@ module delta_guard #(
     parameter real loop_unity_hz       = 1.07e+07,   // Hz, 10 pF load
     parameter real loop_pole_hz        = 8.029e+06,  // Hz
     parameter real loop_zero_hz        = 1.126e+07,  // Hz
-    parameter real slew_rise           = 7.749e+06,  // V/s
-    parameter real slew_fall           = 9.003e+06,  // V/s
+    parameter real slew_rise           = 7.75e+06,   // V/s
+    parameter real slew_fall           = 8.933e+06,  // V/s
+    parameter real slew_rise_coupling  = 0.02103,    // V/V, share of the IN_INT move taken while slewing
+    parameter real slew_fall_coupling  = 0.07337,    // V/V
 
     // input network
     parameter real r_series_ohm        = 4.184e+04,
@@ -372,6 +374,7 @@ module delta_guard #(
     real seg_ha, seg_hb;                           // follower's own transient
     real seg_origin;                               // state_time at the start
     real seg_rate, seg_level, seg_a0, seg_o0;      // slewing follower
+    real seg_s1a, seg_s2a, seg_s1b, seg_s2b;       // its share of the network modes
 
     task automatic solve2(input real a11, input real a12, input real a21, input real a22,
                           input real y1, input real y2, output real x1, output real x2);
@@ -385,7 +388,7 @@ module delta_guard #(
 
     task automatic start_segment();
         real gs, a11, a12, a21, a22, b0p, b0i, b1p, tr, det, disc, root, dp, di;
-        real ug, u0, u1;
+        real ug, u0, u1, share;
         gs  = 1.0 / source_ohm;
         a11 = -(gs + series_g + leak_s) / c_pad_f;
         a12 = series_g / c_pad_f;
@@ -437,11 +440,19 @@ module delta_guard #(
                fb_a * ug * seg_r2i, fb_b * ug * seg_r2i, seg_e2a, seg_e2b);
 
         // While slewing, v1 ramps at the slew rate and out follows it through
-        // the pole and zero, out' = wp (v1 - out) + (wp/wz) v1'.
+        // the pole and zero, out' = wp (v1 - out) + (wp/wz) v1'. Charge that
+        // the moving input drives onto the tail of the input pair passes
+        // through the conducting side into Cc, so v1 also takes a share of
+        // every move of IN_INT.
         seg_kind  = follower_kind(vi, vo);
-        seg_rate  = (seg_kind > 0) ? slew_rise : -slew_fall;
-        seg_level = v1 - seg_rate / pole_w + seg_rate / zero_w;
-        seg_a0    = v1;
+        share     = (seg_kind > 0) ? slew_rise_coupling : slew_fall_coupling;
+        seg_rate  = ((seg_kind > 0) ? slew_rise : -slew_fall) + share * seg_p1i;
+        seg_s1a   = share * seg_r1i;
+        seg_s2a   = share * seg_r2i;
+        seg_s1b   = seg_s1a * (pole_w + pole_w / zero_w * seg_l1);
+        seg_s2b   = seg_s2a * (pole_w + pole_w / zero_w * seg_l2);
+        seg_a0    = v1 - seg_s1a - seg_s2a;
+        seg_level = seg_a0 - seg_rate / pole_w + seg_rate / zero_w;
         seg_o0    = vo;
         seg_ha = v1 - seg_q0a - seg_e1a - seg_e2a;
         seg_hb = vo - seg_q0b - seg_e1b - seg_e2b;
@@ -476,6 +487,16 @@ module delta_guard #(
         yb = c * hb + s * mb;
     endtask
 
+    // (e^(l t) - e^(-wp t)) / (l + wp), out's answer to a mode of v1 while
+    // slewing; a series is taken where a network mode lies on the pole
+    function automatic real slew_mode(input real l, input real t);
+        real x;
+        x = (l + pole_w) * t;
+        if (x < 1e-4 && x > -1e-4)
+            return t * $exp(-pole_w * t) * (1.0 + x / 2.0 + x * x / 6.0);
+        return ($exp(l * t) - $exp(-pole_w * t)) / (l + pole_w);
+    endfunction
+
     // state of the segment t seconds after its start
     task automatic segment_at(input real t, output real p, output real n,
                               output real a, output real o);
@@ -485,8 +506,9 @@ module delta_guard #(
         p = seg_p0p + seg_p1p * t + seg_r1p * k1 + seg_r2p * k2;
         n = seg_p0i + seg_p1i * t + seg_r1i * k1 + seg_r2i * k2;
         if (seg_kind != 0) begin
-            a = seg_a0 + seg_rate * t;
-            o = seg_level + seg_rate * t + (seg_o0 - seg_level) * $exp(-pole_w * t);
+            a = seg_a0 + seg_rate * t + seg_s1a * k1 + seg_s2a * k2;
+            o = seg_level + seg_rate * t + (seg_o0 - seg_level) * $exp(-pole_w * t)
+                + seg_s1b * slew_mode(seg_l1, t) + seg_s2b * slew_mode(seg_l2, t);
             return;
         end
         follower_response(t, seg_ha, seg_hb, ha, hb);
@@ -501,7 +523,8 @@ module delta_guard #(
         k1 = $exp(seg_l1 * t);
         k2 = $exp(seg_l2 * t);
         if (seg_kind != 0)
-            rest = (seg_o0 - seg_level) * $exp(-pole_w * t);
+            rest = (seg_o0 - seg_level) * $exp(-pole_w * t)
+                + seg_s1b * slew_mode(seg_l1, t) + seg_s2b * slew_mode(seg_l2, t);
         else begin
             follower_response(t, seg_ha, seg_hb, ha, hb);
             rest = seg_e1b * k1 + seg_e2b * k2 + hb;
@@ -551,7 +574,7 @@ module delta_guard #(
     task automatic stepped_move(input real t0, input real h,
                                 input real p0, input real n0, input real a0, input real o0,
                                 output real p, output real n, output real a, output real o);
-        real e, u, rate, level, decay;
+        real e, u, rate, level, decay, share;
         e = source_v + source_slope * (t0 + h - source_time);
         solve_network(e, c_pad_f / h, c_int_f / h, p0, n0, p, n);
         u = transfer(n);
@@ -561,10 +584,14 @@ module delta_guard #(
             a += u;
             o += u;
         end else begin
-            if (rate > slew_rise)
-                rate = slew_rise;
-            else
-                rate = -slew_fall;
+            if (rate > slew_rise) begin
+                rate  = slew_rise;
+                share = slew_rise_coupling;
+            end else begin
+                rate  = -slew_fall;
+                share = slew_fall_coupling;
+            end
+            rate = rate + share * (n - n0) / h;
             a = a0 + rate * h;
 
             // out' = wp (v1 - out) + (wp/wz) v1', with v1 a ramp over the step

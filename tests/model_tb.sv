@@ -56,6 +56,7 @@ module model_tb;
         .r_series_ohm(r_series), .c_pad_f(c_pad), .c_int_f(c_int),
         .loop_unity_hz(unity_hz), .loop_pole_hz(pole_hz), .loop_zero_hz(zero_hz),
         .slew_rise(rise), .slew_fall(fall),
+        .slew_rise_coupling(0.0), .slew_fall_coupling(0.0),
         .vss_diode_is_a(1e-20), .vdd_diode_is_a(1e-20),
         .clamp_up_is_a(1e-20), .clamp_down_is_a(1e-20)
     ) transfer (
@@ -68,6 +69,28 @@ module model_tb;
         t_points++;
     always @(t_out)
         t_out_points++;
+
+    // ------------------------------------------------------------ slew coupling
+    // the same follower, taking a share of the move of IN_INT while it slews
+    localparam real rise_share = 0.1;
+    localparam real fall_share = 0.05;
+    real k_pad_v, k_pad_i, k_out, k_settled;
+    logic k_down, k_up;
+    delta_guard #(
+        .offset_v(2e-3), .gain(0.998),
+        .out_low_v(0.03), .knee_low_v(1e-3), .out_high_drop_v(0.5), .knee_high_v(1e-3),
+        .leak_floor_a(0.0), .leak_floor_s(0.0), .leak_hot_a(0.0), .leak_hot_s(0.0),
+        .r_series_ohm(r_series), .c_pad_f(c_pad), .c_int_f(c_int),
+        .loop_unity_hz(unity_hz), .loop_pole_hz(pole_hz), .loop_zero_hz(zero_hz),
+        .slew_rise(rise), .slew_fall(fall),
+        .slew_rise_coupling(rise_share), .slew_fall_coupling(fall_share),
+        .vss_diode_is_a(1e-20), .vdd_diode_is_a(1e-20),
+        .clamp_up_is_a(1e-20), .clamp_down_is_a(1e-20)
+    ) coupled (
+        .pad(t_pad), .pad_slope(t_slope), .pad_rs(source_ohm), .pad_v(k_pad_v),
+        .pad_i(k_pad_i), .out(k_out), .vdd(5.0), .vss(0.0), .ibias(10e-6),
+        .scr_down_on(k_down), .scr_up_on(k_up), .settled(k_settled)
+    );
 
     // ------------------------------------------------------------ saturation
     // A rounded ceiling 0.5 V under VDD and a floor 30 mV over VSS, each with
@@ -209,7 +232,9 @@ module model_tb;
         #1000000;
         check("points over 1 ms of steady input", t_points - counted, 0, 0);
 
-        // slewing: 0.5 V to 2.5 V in 1 ns, slope read between 1 V and 2 V
+        // slewing: 0.5 V to 2.5 V in 1 ns, slope read between 1 V and 2 V. The
+        // coupled follower gains its share of IN_INT's move from where the
+        // integrator reaches its rate, its own output having barely moved.
         t_slope = 2.0e9;
         #1;
         t_pad = 2.5;
@@ -220,6 +245,8 @@ module model_tb;
         wait (t_out >= 2.0);
         t_second = $realtime;
         check("rising slew", (t_out - v_first) / ((t_second - t_first) * 1e-9), rise, 0.02 * rise);
+        expected = rise_share * (2.0 - rise / (2.0 * pi * unity_hz));
+        check("rising slew coupling", k_out - t_out, expected, 0.03 * expected);
         #20000;
         check("transfer at 2.5 V", t_out, 2.5 + 2e-3 - 2e-3 * (2.5 - 1.5), 5e-6);
         t_slope = -2.0e9;
@@ -232,6 +259,8 @@ module model_tb;
         wait (t_out <= 1.0);
         t_second = $realtime;
         check("falling slew", (v_first - t_out) / ((t_second - t_first) * 1e-9), fall, 0.02 * fall);
+        expected = fall_share * (2.0 - fall / (2.0 * pi * unity_hz));
+        check("falling slew coupling", t_out - k_out, expected, 0.03 * expected);
         #20000;
 
         // ramp at 10 mV/us: the lag is the slope times the source and series

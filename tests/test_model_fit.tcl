@@ -312,61 +312,115 @@ check_error model_scr_ramp_garbled {
 }
 
 # ---------------------------------------------------------------- slew
-# 0.5 V to 2.5 V at 8 V/us from 1 us and back at 14 V/us from 6 us, with
-# rounded corners of 20 ns that the 25 to 75 % window leaves out
-proc slew_rows {rise fall} {
+# IN_INT at time x after the start of a 1 ns ramp of the pad from v0 to v1,
+# through tau
+proc ramp_answer {v0 v1 tau x} {
+    set slope [expr {($v1 - $v0) / 1e-9}]
+    if {$x <= 1e-9} {
+        return [expr {$v0 + $slope * ($x - $tau * (1.0 - exp(-$x / $tau)))}]
+    }
+    set corner [expr {$v0 + $slope * (1e-9 - $tau * (1.0 - exp(-1e-9 / $tau)))}]
+    expr {$v1 + ($corner - $v1) * exp(-($x - 1e-9) / $tau)}
+}
+
+# Pad 0.5 V to 2.5 V at 1 us and back at 6 us, IN_INT through 10 ns. Out
+# slews from each edge at its rate and takes its share of the move of
+# IN_INT, then holds at the far level. A loop of 200 MHz with its pole on
+# its zero follows within a few mV from the start.
+set slew_tau  10e-9
+set slew_loop {200e6 1e9 1e9}
+
+proc slew_rows {rise fall rise_share fall_share} {
     set rows {}
-    set top [expr {1e-6 + 2.0 / $rise}]
-    set bottom [expr {6e-6 + 2.0 / $fall}]
     for {set step 0} {$step <= 10000} {incr step} {
         set time [expr {$step * 1e-9}]
         if {$time < 1e-6} {
-            set value 0.5
-        } elseif {$time < $top} {
-            set value [expr {0.5 + $rise * ($time - 1e-6)}]
-        } elseif {$time < 6e-6} {
-            set value 2.5
-        } elseif {$time < $bottom} {
-            set value [expr {2.5 - $fall * ($time - 6e-6)}]
-        } else {
-            set value 0.5
+            lappend rows [list $time 0.5 0.5]
+            continue
         }
-        lappend rows [list $time $value]
+        if {$time < 6e-6} {
+            set pad [expr {$time < 1.001e-6 ? 0.5 + 2.0 * ($time - 1e-6) / 1e-9 : 2.5}]
+            set in [ramp_answer 0.5 2.5 $::slew_tau [expr {$time - 1e-6}]]
+            set out [expr {min(2.5, 0.5 + $rise * ($time - 1e-6) + $rise_share * ($in - 0.5))}]
+        } else {
+            set pad [expr {$time < 6.001e-6 ? 2.5 - 2.0 * ($time - 6e-6) / 1e-9 : 0.5}]
+            set in [ramp_answer 2.5 0.5 $::slew_tau [expr {$time - 6e-6}]]
+            set out [expr {max(0.5, 2.5 - $fall * ($time - 6e-6) + $fall_share * ($in - 2.5))}]
+        }
+        lappend rows [list $time $pad $out]
     }
     return $rows
 }
 
+proc slew_fit {rows} {
+    model_fit::slew $rows 1e-6 6e-6 $::slew_tau $::slew_loop
+}
+
 check model_slew_known_answer {
-    set result [model_fit::slew [slew_rows 8e6 14e6] 1e-6 6e-6]
-    expr {[relative [dict get $result slew_rise] 8e6 1e-6]
-        && [relative [dict get $result slew_fall] 14e6 1e-6]}
+    set result [slew_fit [slew_rows 8e6 14e6 0.03 0.07]]
+    expr {[relative [dict get $result slew_rise] 8e6 0.01]
+        && [relative [dict get $result slew_fall] 14e6 0.01]
+        && [relative [dict get $result slew_rise_coupling] 0.03 0.05]
+        && [relative [dict get $result slew_fall_coupling] 0.07 0.05]}
 }
 
 check model_slew_fall_faster_or_slower {
-    set result [model_fit::slew [slew_rows 14e6 8e6] 1e-6 6e-6]
-    expr {[relative [dict get $result slew_rise] 14e6 1e-6]
-        && [relative [dict get $result slew_fall] 8e6 1e-6]}
+    set result [slew_fit [slew_rows 14e6 8e6 0.07 0.03]]
+    expr {[relative [dict get $result slew_rise] 14e6 0.01]
+        && [relative [dict get $result slew_fall] 8e6 0.01]
+        && [relative [dict get $result slew_rise_coupling] 0.07 0.05]
+        && [relative [dict get $result slew_fall_coupling] 0.03 0.05]}
+}
+
+# Below its slew rate the follower is the integrator wu / s on IN_INT, which
+# steps by 1 V through 0.1 ns: 1.5 - out = A exp(-wu t) + B exp(-t / tau).
+check model_slew_response_linear {
+    set wu [expr {2.0 * acos(-1) * 10e6}]
+    set tau 0.1e-9
+    set b [expr {$wu * $tau / ($wu * $tau - 1.0)}]
+    set pad {{0 0.5} {1e-15 1.5} {1e-6 1.5}}
+    set ok 1
+    foreach time {5e-9 20e-9 50e-9} value [model_fit::slew_response $pad 0 \
+            {5e-9 20e-9 50e-9} 0.5 1e12 0.0 $tau {10e6 1e9 1e9}] {
+        set expected [expr {1.5 - (1.0 - $b) * exp(-$wu * $time) - $b * exp(-$time / $tau)}]
+        set ok [expr {$ok && [near $value $expected 1e-3]}]
+    }
+    set ok
 }
 
 check_error model_slew_no_step {
     set rows {}
-    foreach row [slew_rows 8e6 14e6] {
-        lappend rows [list [lindex $row 0] 0.5]
+    foreach row [slew_rows 8e6 14e6 0.03 0.07] {
+        lappend rows [list [lindex $row 0] [lindex $row 1] 0.5]
     }
-    model_fit::slew $rows 1e-6 6e-6
+    slew_fit $rows
 }
 check_error model_slew_inverted {
     set rows {}
-    foreach row [slew_rows 8e6 14e6] {
-        lappend rows [list [lindex $row 0] [expr {3.0 - [lindex $row 1]}]]
+    foreach row [slew_rows 8e6 14e6 0.03 0.07] {
+        lassign $row time pad out
+        lappend rows [list $time $pad [expr {3.0 - $out}]]
     }
-    model_fit::slew $rows 1e-6 6e-6
+    slew_fit $rows
 }
 check_error model_slew_garbled {
-    model_fit::slew [lreplace [slew_rows 8e6 14e6] 1100 1100 {1.1e-6 nan}] 1e-6 6e-6
+    slew_fit [lreplace [slew_rows 8e6 14e6 0.03 0.07] 1100 1100 {1.1e-6 2.5 nan}]
+}
+check_error model_slew_no_pad {
+    set rows {}
+    foreach row [slew_rows 8e6 14e6 0.03 0.07] {
+        lappend rows [list [lindex $row 0] [lindex $row 2]]
+    }
+    slew_fit $rows
 }
 check_error model_slew_short_run {
-    model_fit::slew [lrange [slew_rows 8e6 14e6] 0 5000] 1e-6 6e-6
+    slew_fit [lrange [slew_rows 8e6 14e6 0.03 0.07] 0 5000]
+}
+check_error model_slew_bad_tau {
+    model_fit::slew [slew_rows 8e6 14e6 0.03 0.07] 1e-6 6e-6 0.0 $::slew_loop
+}
+check_error model_slew_garbled_loop {
+    model_fit::slew [slew_rows 8e6 14e6 0.03 0.07] 1e-6 6e-6 $::slew_tau {200e6 n/a 1e9}
 }
 
 # ---------------------------------------------------------------- loop

@@ -670,31 +670,160 @@ proc model_fit::crossing {rows level from} {
 }
 
 # ---------------------------------------------------------------- slew
-# rows are {time out} with the input stepped up at rise_at and back at
-# fall_at. The output's own levels at those times and at the last row bound
-# the two edges. Each rate is half its edge over the time from 25 % to 75 %
-# of it.
-proc model_fit::slew {rows rise_at fall_at {least_step 0.1}} {
-    check_waveform $rows
+# out of the model's follower on one edge, at each of the given times. The
+# pad rows {time pad} drive IN_INT through tau_int from rest at `from`,
+# where out is out0. The integrator slews at rate either way and then takes
+# share of the move of IN_INT, as model/delta_guard.sv does; the transfer is
+# taken as unity gain, with its offset at `from`. loop is {unity pole zero}
+# in Hz.
+proc model_fit::slew_response {pad from times out0 rate share tau_int loop} {
+    variable pi
+    lassign $loop unity pole zero
+    foreach value [list $from $out0 $rate $share $tau_int $unity $pole $zero] {
+        finite $value "a slew term"
+    }
+    if {$rate <= 0 || $tau_int <= 0 || $unity <= 0 || $pole <= 0 || $zero <= 0} {
+        error "slew rate, tau_int and loop frequencies must be positive"
+    }
+    set wu [expr {2.0 * $pi * $unity}]
+    set wp [expr {2.0 * $pi * $pole}]
+    set wz [expr {2.0 * $pi * $zero}]
+    set fastest [expr {max($wu, $wp, $wz, 1.0 / $tau_int)}]
+    set step [expr {min(5e-11, 0.1 / $fastest)}]
+
+    # pad read forward with a cursor
+    set last [expr {[llength $pad] - 1}]
+    set index 0
+    while {$index < $last && [lindex $pad [expr {$index + 1}] 0] <= $from} {
+        incr index
+    }
+    set vi [value_at $pad $from]
+    set offset [expr {$out0 - $vi}]
+    set v1 $out0
+    set out $out0
+    set time $from
+    set result {}
+    foreach until $times {
+        if {$until < $time || $until > [lindex $pad end 0]} {
+            error "slew response asked at $until s, outside $time to [lindex $pad end 0] s"
+        }
+        while {$time < $until} {
+            set h [expr {min($step, $until - $time)}]
+            set derivatives {}
+            foreach at [list $time [expr {$time + $h}]] stage {0 1} {
+                while {$index < $last - 1 && [lindex $pad [expr {$index + 1}] 0] <= $at} {
+                    incr index
+                }
+                lassign [lindex $pad $index] t0 e0
+                lassign [lindex $pad [expr {$index + 1}]] t1 e1
+                set e [expr {$t1 > $t0 ? $e0 + ($e1 - $e0) * ($at - $t0) / ($t1 - $t0) : $e1}]
+                if {$stage == 0} {
+                    lassign [list $vi $v1 $out] x y z
+                } else {
+                    lassign [list [expr {$vi + $h * $dvi}] [expr {$v1 + $h * $dv1}] \
+                        [expr {$out + $h * $dout}]] x y z
+                }
+                set dvi [expr {($e - $x) / $tau_int}]
+                set drive [expr {$wu * ($x + $offset - $z)}]
+                if {$drive > $rate} {
+                    set dv1 [expr {$rate + $share * $dvi}]
+                } elseif {$drive < -$rate} {
+                    set dv1 [expr {-$rate + $share * $dvi}]
+                } else {
+                    set dv1 $drive
+                }
+                set dout [expr {$wp * ($y - $z) + $wp / $wz * $dv1}]
+                lappend derivatives $dvi $dv1 $dout
+            }
+            lassign $derivatives a1 b1 c1 a2 b2 c2
+            set vi   [expr {$vi + 0.5 * $h * ($a1 + $a2)}]
+            set v1   [expr {$v1 + 0.5 * $h * ($b1 + $b2)}]
+            set out  [expr {$out + 0.5 * $h * ($c1 + $c2)}]
+            set time [expr {$time + $h}]
+        }
+        lappend result $out
+    }
+    return $result
+}
+
+# rows are {time pad out} with the pad stepped up at rise_at and back at
+# fall_at by a stiff source, so that IN_INT follows it through tau_int.
+# The output's own levels at those times and at the last row bound the two
+# edges. Each edge gives its rate and the share of the move of IN_INT that
+# the slewing integrator takes, chosen so that the model's follower passes
+# 25 % and 75 % of the edge when the output does.
+proc model_fit::slew {rows rise_at fall_at tau_int loop {least_step 0.1}} {
+    set pad {}
+    set out {}
+    foreach row $rows {
+        if {[llength $row] != 3} {
+            error "slew row '$row' is not time, pad, out"
+        }
+        lassign $row time pad_v out_v
+        lappend pad [list $time $pad_v]
+        lappend out [list $time $out_v]
+    }
+    check_waveform $pad
+    check_waveform $out
     if {!($rise_at < $fall_at)} {
         error "the rise at $rise_at s must come before the fall at $fall_at s"
     }
-    set low  [value_at $rows $rise_at]
-    set high [value_at $rows $fall_at]
-    set end  [lindex $rows end 1]
+    set low  [value_at $out $rise_at]
+    set high [value_at $out $fall_at]
+    set end  [lindex $out end 1]
     set result {}
-    foreach {name at from to} [list slew_rise $rise_at $low $high slew_fall $fall_at $high $end] {
+    foreach {name at from to} [list rise $rise_at $low $high fall $fall_at $high $end] {
         set step [expr {$to - $from}]
-        if {$name eq "slew_rise" && $step < $least_step
-                || $name eq "slew_fall" && $step > -$least_step} {
-            error "$name: the output moves [format %.4g $step] V, not a step of $least_step V"
+        if {$name eq "rise" && $step < $least_step
+                || $name eq "fall" && $step > -$least_step} {
+            error "slew_$name: the output moves [format %.4g $step] V, not a step of $least_step V"
         }
-        set first  [crossing $rows [expr {$from + 0.25 * $step}] $at]
-        set second [crossing $rows [expr {$from + 0.75 * $step}] $first]
+        set levels [list [expr {$from + 0.25 * $step}] [expr {$from + 0.75 * $step}]]
+        set first  [crossing $out [lindex $levels 0] $at]
+        set second [crossing $out [lindex $levels 1] $first]
         if {$second <= $first} {
-            error "$name: the output passes 25 % and 75 % of its step at once"
+            error "slew_$name: the output passes 25 % and 75 % of its step at once"
         }
-        dict set result $name [expr {0.5 * abs($step) / ($second - $first)}]
+        set times [list $first $second]
+
+        # Newton on rate and share, from the rate between the crossings
+        set rate [expr {0.5 * abs($step) / ($second - $first)}]
+        set share 0.0
+        set converged 0
+        for {set iteration 0} {$iteration < 20 && !$converged} {incr iteration} {
+            set base [slew_response $pad $at $times $from $rate $share $tau_int $loop]
+            set errors {}
+            foreach value $base level $levels {
+                lappend errors [expr {$value - $level}]
+            }
+            set rate_step [expr {1e-3 * $rate}]
+            set by_rate [slew_response $pad $at $times $from [expr {$rate + $rate_step}] \
+                $share $tau_int $loop]
+            set by_share [slew_response $pad $at $times $from $rate \
+                [expr {$share + 1e-3}] $tau_int $loop]
+            set matrix {}
+            foreach value $base rated $by_rate shared $by_share {
+                lappend matrix [list [expr {($rated - $value) / $rate_step}] \
+                    [expr {($shared - $value) / 1e-3}]]
+            }
+            lassign [solve $matrix [list [expr {-[lindex $errors 0]}] \
+                [expr {-[lindex $errors 1]}]]] rate_change share_change
+            set rate  [expr {$rate + $rate_change}]
+            set share [expr {$share + $share_change}]
+            if {$rate <= 0} {
+                error "slew_$name: the fitted rate is not positive"
+            }
+            set converged [expr {max(abs([lindex $errors 0]), abs([lindex $errors 1]))
+                < 1e-6 * abs($step) && abs($share_change) < 1e-6}]
+        }
+        if {!$converged} {
+            error "slew_$name: rate and share do not converge"
+        }
+        if {abs($share) >= 1.0} {
+            error "slew_$name: share [format %.4g $share] of the input is not below 1"
+        }
+        dict set result slew_$name $rate
+        dict set result slew_${name}_coupling $share
     }
     return $result
 }
