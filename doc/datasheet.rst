@@ -525,7 +525,8 @@ metal2 (2.2 and 2.0 mA), so no wire is loaded beyond its rating.
 model/delta_guard.sv is an event-driven real-number SystemVerilog model of
 the whole input for system simulation, with the pins of section 1.2 as real
 ports. The pad is driven by a Thevenin source whose voltage is a straight
-segment, so the model adds the ports below to those pins.
+segment, and each real output is a straight segment too, so the model adds
+the ports below to those pins.
 
 ========================= ========== =============================================
 Port                      Type       Function
@@ -533,9 +534,9 @@ Port                      Type       Function
 pad                       in real    open-circuit voltage of the pad's source, V
 pad_slope                 in real    its slope until its next change, V/s
 pad_rs                    in real    resistance of that source, ohm
-pad_v                     out real   pad voltage, V
-pad_i                     out real   current into the pad, A
-out                       out real   follower output, V
+pad_v, pad_v_slope        out real   pad voltage, V, and its slope, V/s
+pad_i, pad_i_slope        out real   current into the pad, A, and its slope, A/s
+out, out_slope            out real   follower output, V, and its slope, V/s
 vdd, vss                  in real    rail voltages, V
 ibias                     in real    reference current, A
 scr_down_on, scr_up_on    out logic  each SCR's state
@@ -544,27 +545,44 @@ settled                   out real   lagging copy of VDD in supply_sense, V
 
 A driver writes pad and pad_slope together at the start of each segment. The
 model takes a point at every change of an input and whenever its state needs
-one, and does nothing while the input is steady. Inside the rails the pad,
-IN_INT and the two states of the follower obey a linear system once the
-transfer is replaced by its tangent, and that system is solved exactly over
-any interval. A new tangent is taken where the transfer leaves the old one
-by tolerance_v (10 uV). A slewing follower is solved exactly too. Beyond the
-rails, or with an SCR on, the model steps with backward Euler and Newton, and
-each step is checked against two half steps within tolerance_v. Points are spaced so that out and pad_v move by
-no more than hold_v (1 mV) from one point to the next, and so that a reader
-that interpolates between points is within tolerance_v. Every parameter is
-one physical quantity, with the tt figures of section 6.2 as defaults.
+one, and does nothing while the input is steady. At each point it writes
+every real output with its slope on the chord to the next point, so a reader
+that samples out at time t takes out + out_slope (t - t0), where t0 is the
+time of the last change of out or out_slope. Between points that reading
+stays within tolerance_v (10 uV) of the model's state. Read without its
+slope, out is stale by up to the slope times the spacing of the points,
+which is some 10 mV on a 10 kHz sine of 2.4 V.
 
-The follower's loop gain is wu (1 + s/wz) / (s (1 + s/wp)). Its integrator
-slews at slew_rise and slew_fall. Its DC transfer is the line through the
-offset with the gain, with a rounded floor out_low_v above VSS and a rounded
-ceiling out_high_drop_v below VDD. Each SCR diode is a junction behind a
-series resistance and a well resistance that falls with current
-(rwell / (1 + i / iwell)), and so is each clamp diode. supply_sense is a
-first-order lag of VDD (sense_tau_s). While settled is below
-sense_on_fraction of VDD, an edge as fast as 1.2 V/ns fires scr_up at its
-ramp trigger (scr_up_ramp_trigger_v). Otherwise each SCR fires at its DC
-trigger. Its rails are ideal sources.
+Inside the rails the pad, IN_INT and the two states of the follower obey a
+linear system once the transfer is replaced by its tangent, and that system
+is solved exactly over any interval. A new tangent is taken where the
+transfer leaves the old one by tolerance_v. A slewing follower is solved
+exactly too. A segment whose transients have died out is a straight line and
+needs a point only where it ends, so a settled ramp costs one point. Beyond
+the rails, or with an SCR on, the model steps with backward Euler and Newton.
+Each step is checked against two half steps, and its midpoint against the
+chord, within tolerance_v, and each stepped point is taken one step ahead so
+that its chord is known. Every parameter is one physical quantity, with the
+tt figures of section 6.2 as defaults.
+
+The model runs under Icarus Verilog (iverilog -g2012) and as a Verilator
+binary (verilator --binary --timing), which runs the sine of section 6.3
+some 50 times faster. `make model-check` runs the testbench tests/model_tb.sv
+in both.
+
+The follower's loop gain is wu (1 + s/wz) / (s (1 + s/wp)). Its DC transfer
+is the line through the offset with the gain and a curvature about 1.5 V,
+with a rounded floor out_low_v above VSS and a ceiling whose knee lies
+out_high_drop_v below VDD, past which the output still climbs as the log of
+the overdrive (ceiling_rise_v). Its integrator slews at slew_rise and
+slew_fall, and while it slews it also takes a share of every move of IN_INT
+(slew_rise_coupling, slew_fall_coupling): the tail of the input pair follows
+IN_INT and passes its charge into Cc, so a falling output moves near
+16 V/us for its first 15 ns at tt before it settles to 9 V/us.
+DIODE_TEXT supply_sense is a first-order lag of VDD (sense_tau_s). While
+settled is below sense_on_fraction of VDD, an edge as fast as 1.2 V/ns fires
+scr_up at its ramp trigger (scr_up_ramp_trigger_v). Otherwise each SCR fires
+at its DC trigger. Its rails are ideal sources.
 
 6.2 Parameters by corner
 ------------------------
