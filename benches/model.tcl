@@ -19,7 +19,7 @@ namespace eval model {
     variable names {
         temp_c extract_temp_c
         offset_at_v offset_v gain curvature out_low_v knee_low_v
-        out_high_drop_v knee_high_v ceiling_rise_v
+        rise_limit_at_v rise_wall_rate rise_wall_v rise_tail_rate rise_tail_v rise_drive_v
         slew_rise slew_fall slew_rise_coupling slew_fall_coupling
         loop_unity_hz loop_pole_hz loop_zero_hz
         r_series_ohm c_pad_f c_int_f
@@ -104,24 +104,30 @@ proc model::report {name value} {
 
 proc model::transfer {} {
     set folder [simulate benches/model/transfer.spice transfer]
-    set rows [columns [file join $folder transfer.txt] {v(pad) v(xcore.in_int) v(out)}]
-    set result [model_fit::transfer $rows [setting VDD]]
-    set following [model_fit::following $rows]
-    lassign [model_fit::transfer_residual $following $result [setting VDD]] largest where
+    set timed [columns [file join $folder transfer.txt] {time v(pad) v(xcore.in_int) v(out)}]
+    set rows {}
+    foreach row $timed {
+        lappend rows [lrange $row 1 end]
+    }
+    set supply [setting VDD]
+    set result [model_fit::transfer $rows $supply]
+    set limit [model_fit::rise_limit $timed $supply $result]
+
+    # the transfer up to the knee, where the rise limit takes over
+    set below {}
+    foreach row [model_fit::following $rows] {
+        if {[lindex $row 2] < [dict get $limit rise_limit_at_v]} {
+            lappend below $row
+        }
+    }
+    lassign [model_fit::transfer_residual $below $result $supply] largest where
     report transfer_fit_mv [expr {1e3 * $largest}]
     report transfer_fit_at_v $where
 
-    # rows where the clamp holds IN_INT, which the fit leaves out
-    set clamped {}
-    foreach row $rows {
-        if {[lsearch -exact $following $row] < 0} {
-            lappend clamped $row
-        }
-    }
-    lassign [model_fit::transfer_residual $clamped $result [setting VDD]] largest where
-    report transfer_clamped_mv [expr {1e3 * $largest}]
-    report transfer_clamped_at_v $where
-    return $result
+    lassign [model_fit::rise_replay $timed $supply $result $limit] largest where
+    report rise_replay_mv [expr {1e3 * $largest}]
+    report rise_replay_at_ms [expr {1e3 * $where}]
+    return [dict merge $result $limit]
 }
 
 # IN_INT follows the stiff pad source through R_ser and C_int alone.

@@ -22,9 +22,14 @@ module delta_guard #(
     parameter real curvature           = 1.162e-05,  // 1/V, about offset_at_v
     parameter real out_low_v           = 0.02528,    // V above vss, floor of the output
     parameter real knee_low_v          = 0.01609,    // V, rounding of the floor
-    parameter real out_high_drop_v     = 0.621,      // V below vdd, knee of the ceiling
-    parameter real knee_high_v         = 0.07637,    // V, rounding of the ceiling
-    parameter real ceiling_rise_v      = 0.05261,    // V, log rise of the ceiling past its knee
+
+    // rise limit past the knee of the input range
+    parameter real rise_limit_at_v     = 4.254,      // V, output at the knee
+    parameter real rise_wall_rate      = 1.429e+05,  // V/s at the knee, e-fold over rise_wall_v
+    parameter real rise_wall_v         = 0.007899,   // V
+    parameter real rise_tail_rate      = 7564,       // V/s at the knee, e-fold over rise_tail_v
+    parameter real rise_tail_v         = 0.04587,    // V
+    parameter real rise_drive_v        = 0.03728,    // V, scale of the drive in tanh
 
     // follower loop: T(s) = wu (1 + s/wz) / (s (1 + s/wp)), slewing at the integrator
     parameter real loop_unity_hz       = 1.07e+07,   // Hz, 10 pF load
@@ -297,17 +302,57 @@ module delta_guard #(
             + curvature * (v - offset_at_v) * (v - offset_at_v);
     endfunction
 
-    // Past the knee of the ceiling the output of a slow ramp still climbs,
-    // as the log of the overdrive, while the falling tail current slews it.
+    // Above the input range the DC level is the supply; how fast the output
+    // gets there is set by rise_rate.
     function automatic real transfer(input real v);
-        real low, high, floor_v, over;
+        real low, floor_v;
         if (!powered())
             return ground_v;
         low     = ground_v + out_low_v;
-        high    = supply_v - out_high_drop_v;
         floor_v = low + knee_low_v * softplus((line_of(v) - low) / knee_low_v);
-        over    = knee_high_v * softplus((floor_v - high) / knee_high_v);
-        return floor_v - over + ceiling_rise_v * $ln(1.0 + over / ceiling_rise_v);
+        return (floor_v < supply_v) ? floor_v : supply_v;
+    endfunction
+
+    // ------------------------------------------------------------ rise limit
+    // Past the knee the tail PMOS leaves saturation, and the output climbs
+    // only as fast as the falling tail current slews it: a rate of out alone
+    // once the drive is large, tanh(drive / rise_drive_v) of it below.
+    function automatic real rise_ceiling(input real o);
+        real wall, tail;
+        wall = -(o - rise_limit_at_v) / rise_wall_v;
+        tail = -(o - rise_limit_at_v) / rise_tail_v;
+        if (wall > exp_limit || tail > exp_limit)
+            return $exp(exp_limit);
+        return rise_wall_rate * $exp(wall) + rise_tail_rate * $exp(tail);
+    endfunction
+
+    function automatic real rise_rate(input real o, input real drive);
+        if (drive <= 0.0)
+            return 0.0;
+        return rise_ceiling(o) * $tanh(drive / rise_drive_v);
+    endfunction
+
+    // The limit binds only where it falls below both the slew rate and the
+    // loop's own rate at the drive that saturates the tanh, with a factor
+    // of 2 to spare.
+    function automatic bit rise_limited(input real o);
+        return rise_ceiling(o) < 2.0 * larger(slew_rise, unity_w * rise_drive_v);
+    endfunction
+
+    // Backward Euler of out' = rise_rate(out, u - out) over h from o0, by
+    // bisection: the step is monotonic in out and bracketed by o0 and u.
+    function automatic real rise_step(input real o0, input real u, input real h);
+        real low, high, middle;
+        low  = o0;
+        high = u;
+        for (int k = 0; k < 60 && high - low > 1e-13; k++) begin
+            middle = 0.5 * (low + high);
+            if (middle - o0 - h * rise_rate(middle, u - middle) > 0.0)
+                high = middle;
+            else
+                low = middle;
+        end
+        return 0.5 * (low + high);
     endfunction
 
     // ------------------------------------------------------------ scr states
@@ -360,21 +405,24 @@ module delta_guard #(
     endfunction
 
     // A segment can start here: the network is quiet, and the follower either
-    // slews or is linear on its line.
+    // slews or is linear on its line. Kind 2 is a follower held by the rise
+    // limit, which only stepping follows.
     function automatic int follower_kind(input real n, input real o);
         real rate;
         rate = follower_rate(n, o);
-        if (rate > slew_rise)
-            return 1;
         if (rate < -slew_fall)
             return -1;
+        if (rise_limited(o))
+            return 2;
+        if (rate > slew_rise)
+            return 1;
         return 0;
     endfunction
 
     // A linear segment follows the tangent of the transfer at its start, as
     // long as the transfer stays within tolerance_v of it.
     function automatic bit can_segment(input real p, input real n, input real o);
-        return network_quiet(p, n);
+        return network_quiet(p, n) && follower_kind(n, o) != 2;
     endfunction
 
     function automatic bit segment_holds(input real p, input real n, input real o);
@@ -597,7 +645,7 @@ module delta_guard #(
     task automatic stepped_move(input real t0, input real h,
                                 input real p0, input real n0, input real a0, input real o0,
                                 output real p, output real n, output real a, output real o);
-        real e, u, rate, level, fade, share;
+        real e, u, rate, level, fade, share, limited;
         e = source_v + source_slope * (t0 + h - source_time);
         solve_network(e, c_pad_f / h, c_int_f / h, p0, n0, p, n);
         u = transfer(n);
@@ -621,6 +669,15 @@ module delta_guard #(
             level = a0 - rate / pole_w + rate / zero_w;
             fade = decay(-pole_w * h);
             o = level + rate * h + (o0 - level) * fade;
+        end
+
+        // rise limit, with v1 put where a ramp at the limited rate keeps it
+        if (u > o0 && o > o0 && rise_limited(o)) begin
+            limited = rise_step(o0, u, h);
+            if (o > limited) begin
+                o = limited;
+                a = o + (o - o0) / h * (1.0 / pole_w - 1.0 / zero_w);
+            end
         end
     endtask
 

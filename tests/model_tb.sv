@@ -51,7 +51,7 @@ module model_tb;
     integer t_points = 0;
     delta_guard #(
         .offset_v(2e-3), .gain(0.998), .curvature(0.0),
-        .out_low_v(0.03), .knee_low_v(1e-3), .out_high_drop_v(0.5), .knee_high_v(1e-3),
+        .out_low_v(0.03), .knee_low_v(1e-3), .rise_limit_at_v(4.5),
         .leak_floor_a(0.0), .leak_floor_s(0.0), .leak_hot_a(0.0), .leak_hot_s(0.0),
         .r_series_ohm(r_series), .c_pad_f(c_pad), .c_int_f(c_int),
         .loop_unity_hz(unity_hz), .loop_pole_hz(pole_hz), .loop_zero_hz(zero_hz),
@@ -91,7 +91,7 @@ module model_tb;
     logic k_down, k_up;
     delta_guard #(
         .offset_v(2e-3), .gain(0.998),
-        .out_low_v(0.03), .knee_low_v(1e-3), .out_high_drop_v(0.5), .knee_high_v(1e-3),
+        .out_low_v(0.03), .knee_low_v(1e-3), .rise_limit_at_v(4.5),
         .leak_floor_a(0.0), .leak_floor_s(0.0), .leak_hot_a(0.0), .leak_hot_s(0.0),
         .r_series_ohm(r_series), .c_pad_f(c_pad), .c_int_f(c_int),
         .loop_unity_hz(unity_hz), .loop_pole_hz(pole_hz), .loop_zero_hz(zero_hz),
@@ -122,41 +122,59 @@ module model_tb;
     endfunction
 
     // ------------------------------------------------------------ saturation
-    // A rounded ceiling 0.5 V under VDD that rises as 50 mV times the log
-    // of the overdrive, and a floor 30 mV over VSS, each with a 20 mV knee,
-    // on a line bent by 1 mV/V^2 about 1.5 V, read with a stiff source.
-    localparam real s_drop  = 0.5;
+    // A floor 30 mV over VSS with a 20 mV knee, on a line bent by 1 mV/V^2
+    // about 1.5 V and capped at VDD, read with a stiff source. Past 4 V the
+    // output rises at most at 10 kV/s, falling e-fold every 50 mV, times
+    // tanh(drive / 10 mV).
     localparam real s_low   = 0.03;
     localparam real s_knee  = 0.02;
-    localparam real s_rise  = 0.05;
     localparam real s_curve = 1e-3;
-    real s_pad, s_pad_v, s_pad_i, s_out, s_settled;
+    localparam real s_at    = 4.0;
+    localparam real s_rate  = 1e4;
+    localparam real s_fold  = 0.05;
+    real s_pad, s_pad_v, s_pad_i, s_out, s_out_slope, s_settled;
+    real s_out_at = 0.0;
+    integer s_out_points = 0;
     logic s_down, s_up;
     delta_guard #(
         .offset_v(0.0), .gain(1.0), .curvature(s_curve), .out_low_v(s_low),
-        .knee_low_v(s_knee), .out_high_drop_v(s_drop), .knee_high_v(s_knee),
-        .ceiling_rise_v(s_rise),
+        .knee_low_v(s_knee), .rise_limit_at_v(s_at), .rise_wall_rate(0.0),
+        .rise_tail_rate(s_rate), .rise_tail_v(s_fold), .rise_drive_v(0.01),
         .leak_floor_a(0.0), .leak_floor_s(0.0), .leak_hot_a(0.0), .leak_hot_s(0.0),
         .vss_diode_is_a(1e-20), .vdd_diode_is_a(1e-20),
         .clamp_up_is_a(1e-20), .clamp_down_is_a(1e-20)
     ) saturation (
         .pad(s_pad), .pad_slope(0.0), .pad_rs(1.0), .pad_v(s_pad_v), .pad_i(s_pad_i),
-        .out(s_out),
-        .pad_v_slope(), .pad_i_slope(), .out_slope(),
+        .out(s_out), .out_slope(s_out_slope),
+        .pad_v_slope(), .pad_i_slope(),
         .vdd(5.0), .vss(0.0), .ibias(10e-6),
         .scr_down_on(s_down), .scr_up_on(s_up), .settled(s_settled)
     );
+
+    always @(s_out, s_out_slope) begin
+        s_out_points++;
+        s_out_at = $realtime;
+    end
+
+    function automatic real read_saturated();
+        real now;
+        now = $realtime;
+        return s_out + s_out_slope * (now - s_out_at) * 1e-9;
+    endfunction
 
     function automatic real bent(input real v);
         return v + s_curve * (v - 1.5) * (v - 1.5);
     endfunction
 
     function automatic real rounded(input real v);
-        real floor_v, high, over;
-        high    = 5.0 - s_drop;
+        real floor_v;
         floor_v = s_low + s_knee * $ln(1.0 + $exp((bent(v) - s_low) / s_knee));
-        over    = s_knee * $ln(1.0 + $exp((floor_v - high) / s_knee));
-        return floor_v - over + s_rise * $ln(1.0 + over / s_rise);
+        return (floor_v < 5.0) ? floor_v : 5.0;
+    endfunction
+
+    // out of the tail law with the drive saturated, from o0 after t seconds
+    function automatic real risen(input real o0, input real t);
+        return s_at + s_fold * $ln($exp((o0 - s_at) / s_fold) + s_rate * t / s_fold);
     endfunction
 
     // ------------------------------------------------------------ leakage
@@ -333,16 +351,12 @@ module model_tb;
         #20000;
         check("transfer at 1 V", s_out, rounded(1.0), 1e-6);
         check("curvature at 1 V", s_out, 1.0 + 0.25e-3, 1e-6);
-        s_pad = 4.5;
-        #20000;
-        check("knee at the ceiling", s_out, rounded(4.5), 1e-6);
-        s_pad = 5.2;
-        #20000;
-        check("saturated above the range", s_out, rounded(5.2), 1e-6);
-        s_pad = 5.8;
-        #20000;
-        check("log rise above the range", s_out,
-              4.5 + s_rise * $ln(1.0 + (bent(5.8) - 4.5) / s_rise), 1e-6);
+        s_pad = 4.2;
+        #2000000;
+        check("settled past the knee", s_out, rounded(4.2), 1e-6);
+        s_pad = 5.6;
+        #200000;
+        check("rise limit above the range", read_saturated(), risen(rounded(4.2), 200e-6), 2e-4);
         s_pad = 0.03;
         #20000;
         check("knee at the floor", s_out, rounded(0.03), 1e-6);

@@ -57,7 +57,7 @@ check_error model_least_squares_bad_bounds {
 # out from transfer_out over a pad sweep 1 V past each rail; IN_INT follows
 # the pad, held by the clamps 0.6 V past each rail
 set transfer_known [dict create offset_at_v 1.5 offset_v 2e-3 gain 0.998 curvature 4e-5 \
-    out_low_v 0.03 knee_low_v 0.015 out_high_drop_v 0.6 knee_high_v 0.07 ceiling_rise_v 0.05]
+    out_low_v 0.03 knee_low_v 0.015]
 
 proc transfer_rows {parameters supply {bump_at {}} {bump 0.0}} {
     set rows {}
@@ -78,10 +78,7 @@ proc transfer_recovered {result known} {
         && [near [dict get $result gain] [dict get $known gain] 1e-6]
         && [near [dict get $result curvature] [dict get $known curvature] 1e-7]
         && [near [dict get $result out_low_v] [dict get $known out_low_v] 1e-5]
-        && [relative [dict get $result knee_low_v] [dict get $known knee_low_v] 1e-3]
-        && [near [dict get $result out_high_drop_v] [dict get $known out_high_drop_v] 1e-5]
-        && [relative [dict get $result knee_high_v] [dict get $known knee_high_v] 1e-3]
-        && [relative [dict get $result ceiling_rise_v] [dict get $known ceiling_rise_v] 1e-3]}
+        && [relative [dict get $result knee_low_v] [dict get $known knee_low_v] 1e-3]}
 }
 
 check model_transfer_known_answer {
@@ -90,7 +87,7 @@ check model_transfer_known_answer {
 
 check model_transfer_other_corner {
     set known [dict merge $transfer_known {offset_v -3e-3 curvature -2e-5 out_low_v 0.05
-        knee_low_v 0.02 out_high_drop_v 0.3 knee_high_v 0.04 ceiling_rise_v 0.15}]
+        knee_low_v 0.02}]
     transfer_recovered [model_fit::transfer [transfer_rows $known 4.5] 4.5] $known
 }
 
@@ -112,12 +109,12 @@ check model_transfer_floor_and_ceiling {
     set high [model_fit::transfer_out 5.6 $transfer_known 5.0]
     set middle [model_fit::transfer_out 1.5 $transfer_known 5.0]
     set bent [model_fit::transfer_out 0.5 $transfer_known 5.0]
+    set top [model_fit::transfer_out 4.9 $transfer_known 5.0]
 
-    # far past the knee, the knee of the ceiling plus the log of the overdrive
-    set line [expr {5.6 + 2e-3 - 2e-3 * 4.1 + 4e-5 * 4.1 * 4.1}]
-    set climb [expr {4.4 + 0.05 * log(1.0 + ($line - 4.4) / 0.05)}]
-    expr {[near $low 0.03 1e-9] && [near $high $climb 1e-7] && [near $middle 1.502 1e-9]
-        && [near $bent [expr {0.5 + 2e-3 + 2e-3 + 4e-5}] 1e-9]}
+    # the line up to the supply, which caps it
+    expr {[near $low 0.03 1e-9] && [near $high 5.0 1e-12] && [near $middle 1.502 1e-9]
+        && [near $bent [expr {0.5 + 2e-3 + 2e-3 + 4e-5}] 1e-9]
+        && [near $top [expr {4.9 + 2e-3 - 2e-3 * 3.4 + 4e-5 * 3.4 * 3.4}] 1e-9]}
 }
 
 check model_transfer_following {
@@ -169,6 +166,131 @@ check model_transfer_residual_worst_early_and_late {
 }
 check_error model_transfer_residual_garbled {
     model_fit::transfer_residual {{0 0 0.1} {1 1 nan}} $transfer_known 5.0
+}
+
+# ---------------------------------------------------------------- rise limit
+# The transfer bench at 350 V/s with a known rise limit: out follows the
+# transfer until it passes 3.9 V, and from there climbs by the law, each
+# 10 us row in ten backward-Euler steps.
+set rise_known [dict create rise_limit_at_v 4.2 rise_wall_rate 1e5 rise_wall_v 0.01 \
+    rise_tail_rate 5e3 rise_tail_v 0.05 rise_drive_v 0.03]
+
+proc rise_bench {law supply} {
+    set rows {}
+    set out {}
+    for {set index 0} {$index <= 2000} {incr index} {
+        set time [expr {1e-5 * $index}]
+        set pad [expr {-1.0 + 350.0 * $time}]
+        set in [expr {min(max($pad, -0.6), $supply + 0.6)}]
+        set target [model_fit::transfer_out $in $::transfer_known $supply]
+        if {$out eq {} || $target < 3.9} {
+            set out $target
+        } else {
+            for {set step 0} {$step < 10} {incr step} {
+                set low $out
+                set high [expr {max($out, $target)}]
+                for {set cut 0} {$cut < 50} {incr cut} {
+                    set middle [expr {0.5 * ($low + $high)}]
+                    if {$middle - $out - 1e-6 * [model_fit::rise_rate $middle \
+                            [expr {$target - $middle}] $law] > 0.0} {
+                        set high $middle
+                    } else {
+                        set low $middle
+                    }
+                }
+                set out [expr {0.5 * ($low + $high)}]
+            }
+        }
+        lappend rows [list $time $pad $in $out]
+    }
+    return $rows
+}
+
+set rise_rows [rise_bench $rise_known 5.0]
+
+# The fitted law against the known one on every row past the knee with a
+# drive of 0.1 V or more, where the rate is out's alone. Nearer the knee the
+# rows are too coarse for more than the scale of the drive.
+proc rise_recovered {rows result known} {
+    lassign [model_fit::rise_rows $rows 5.0 $::transfer_known] past
+    set count 0
+    foreach row $past {
+        lassign $row time in out rate drive
+        if {$drive < 0.1} {
+            continue
+        }
+        incr count
+        if {![relative [model_fit::rise_rate $out $drive $result] \
+                [model_fit::rise_rate $out $drive $known] 0.03]} {
+            return 0
+        }
+    }
+    expr {$count > 100
+        && [relative [dict get $result rise_drive_v] [dict get $known rise_drive_v] 0.35]}
+}
+
+check model_rise_rate_known_answer {
+    set rate [model_fit::rise_rate 4.21 0.06 $rise_known]
+    set expected [expr {(1e5 * exp(-1.0) + 5e3 * exp(-0.2)) * tanh(2.0)}]
+    expr {[relative $rate $expected 1e-12] && [model_fit::rise_rate 4.21 -0.01 $rise_known] == 0.0}
+}
+
+check model_rise_limit_known_answer {
+    rise_recovered $rise_rows [model_fit::rise_limit $rise_rows 5.0 $transfer_known] $rise_known
+}
+
+# the wall slower than the tail, and a softer drive
+check model_rise_limit_other_corner {
+    set known [dict merge $rise_known {rise_wall_rate 2e4 rise_wall_v 0.03
+        rise_tail_rate 2e3 rise_tail_v 0.02 rise_drive_v 0.01}]
+    set rows [rise_bench $known 5.0]
+    rise_recovered $rows [model_fit::rise_limit $rows 5.0 $transfer_known] $known
+}
+
+check_error model_rise_limit_garbled {
+    model_fit::rise_limit [lreplace $rise_rows 1600 1600 {0.016 4.6 4.6 nan}] 5.0 $transfer_known
+}
+check_error model_rise_limit_three_columns {
+    set rows {}
+    foreach row $rise_rows {
+        lappend rows [lrange $row 1 end]
+    }
+    model_fit::rise_limit $rows 5.0 $transfer_known
+}
+check_error model_rise_limit_backwards {
+    model_fit::rise_limit [lreplace $rise_rows 700 700 [lreplace [lindex $rise_rows 700] 0 0 0.0]] \
+        5.0 $transfer_known
+}
+
+# an output that never falls behind the ramp has no knee
+check_error model_rise_limit_no_knee {
+    set rows {}
+    foreach row $rise_rows {
+        lassign $row time pad in
+        lappend rows [list $time $pad $in [model_fit::transfer_out $in $transfer_known 5.0]]
+    }
+    model_fit::rise_limit $rows 5.0 $transfer_known
+}
+
+# replayed on its own bench, one step a row, the law stays within 2 mV; a
+# 20 mV bump just past the knee or near the end is the largest, where it is
+check model_rise_replay_worst_early_and_late {
+    lassign [model_fit::rise_replay $rise_rows 5.0 $transfer_known $rise_known] clean
+    set results {}
+    foreach index {1550 1950} {
+        set row [lindex $rise_rows $index]
+        set bumped [lreplace $rise_rows $index $index \
+            [lreplace $row 3 3 [expr {[lindex $row 3] + 20e-3}]]]
+        lappend results {*}[model_fit::rise_replay $bumped 5.0 $transfer_known $rise_known] \
+            [lindex $row 0]
+    }
+    lassign $results early early_at early_time late late_at late_time
+    expr {$clean < 2e-3 && [near $early 20e-3 2e-3] && [near $early_at $early_time 1e-12]
+        && [near $late 20e-3 2e-3] && [near $late_at $late_time 1e-12]}
+}
+check_error model_rise_replay_garbled {
+    model_fit::rise_replay [lreplace $rise_rows 1600 1600 {0.016 4.6 x 4.6}] 5.0 \
+        $transfer_known $rise_known
 }
 
 # ---------------------------------------------------------------- network

@@ -242,37 +242,31 @@ proc model_fit::least_squares {residuals start {lower {}} {upper {}} {rounds 300
 # rows are {pad in_int out} with the pad swept from more than beyond below
 # VSS to more than beyond above the supply. Gain, offset and curvature come
 # from a parabola of out against IN_INT over low to high, taken about
-# offset_at. The soft floor and the ceiling of transfer_out are then fitted
-# over the rows where IN_INT is within follow of the pad.
+# offset_at. The soft floor of transfer_out is then fitted over the rows up
+# to high where IN_INT is within follow of the pad.
 #
-# Above the input range the tail leaves saturation and the output only
-# climbs as fast as the falling tail current slews it, so on a slow ramp the
-# ceiling keeps rising as ceiling_rise_v times the log of the overdrive.
-# Once the clamp holds IN_INT the output still climbs with time alone, which
-# no transfer of IN_INT can follow, so those rows are left out.
+# Above the input range the DC level of the output is the supply. A ramp
+# bends over well below it, because the output only climbs as fast as the
+# falling tail current slews it, which rise_limit fits separately.
 proc model_fit::softplus {x} {
     expr {max($x, 0.0) + log(1.0 + exp(-abs($x)))}
 }
 
 proc model_fit::transfer_out {in parameters supply} {
-    foreach name {offset_at_v offset_v gain curvature out_low_v knee_low_v
-            out_high_drop_v knee_high_v ceiling_rise_v} {
+    foreach name {offset_at_v offset_v gain curvature out_low_v knee_low_v} {
         set $name [dict get $parameters $name]
     }
     set from [expr {$in - $offset_at_v}]
     set line [expr {$in + $offset_v + ($gain - 1.0) * $from + $curvature * $from * $from}]
     set bottom [expr {$out_low_v
         + $knee_low_v * [softplus [expr {($line - $out_low_v) / $knee_low_v}]]}]
-    set high [expr {$supply - $out_high_drop_v}]
-    set over [expr {$knee_high_v * [softplus [expr {($bottom - $high) / $knee_high_v}]]}]
-    expr {$bottom - $over + $ceiling_rise_v * log(1.0 + $over / $ceiling_rise_v)}
+    expr {min($bottom, $supply)}
 }
 
 proc model_fit::transfer_errors {rows fixed supply values} {
-    lassign $values out_low log_knee_low drop log_knee_high log_rise
+    lassign $values out_low log_knee_low
     set parameters [dict merge $fixed [dict create out_low_v $out_low \
-        knee_low_v [expr {exp($log_knee_low)}] out_high_drop_v $drop \
-        knee_high_v [expr {exp($log_knee_high)}] ceiling_rise_v [expr {exp($log_rise)}]]]
+        knee_low_v [expr {exp($log_knee_low)}]]]
     set errors {}
     foreach row $rows {
         lassign $row pad in out
@@ -345,31 +339,19 @@ proc model_fit::transfer {rows supply {low 0.3} {high 2.7} {offset_at 1.5} {beyo
     set fixed [dict create offset_at_v $offset_at gain $gain curvature $curvature \
         offset_v [expr {$at_offset - $offset_at}]]
 
-    # Each start puts the knee of the ceiling at a few depths below the
-    # highest output, and the best fit wins.
+    # soft floor
+    set lower_rows {}
     set out_min inf
-    set out_max -inf
     foreach row $following {
-        set out_min [expr {min($out_min, [lindex $row 2])}]
-        set out_max [expr {max($out_max, [lindex $row 2])}]
-    }
-    set lower [list -1.0 [expr {log(1e-4)}] -1.0 [expr {log(1e-4)}] [expr {log(1e-4)}]]
-    set upper [list $supply 0.0 $supply 0.0 0.0]
-    set best {}
-    foreach depth {0.0 0.1 0.3} {
-        set start [list $out_min [expr {log(0.02)}] [expr {$supply - $out_max + $depth}] \
-            [expr {log(0.05)}] [expr {log(0.05)}]]
-        set values [least_squares [list model_fit::transfer_errors $following $fixed $supply] \
-            $start $lower $upper]
-        set cost [sum_squares [transfer_errors $following $fixed $supply $values]]
-        if {$best eq {} || $cost < [lindex $best 0]} {
-            set best [list $cost $values]
+        if {[lindex $row 1] <= $high + 1e-9} {
+            lappend lower_rows $row
+            set out_min [expr {min($out_min, [lindex $row 2])}]
         }
     }
-    lassign [lindex $best 1] out_low log_knee_low drop log_knee_high log_rise
-    dict merge $fixed [dict create out_low_v $out_low knee_low_v [expr {exp($log_knee_low)}] \
-        out_high_drop_v $drop knee_high_v [expr {exp($log_knee_high)}] \
-        ceiling_rise_v [expr {exp($log_rise)}]]
+    set values [least_squares [list model_fit::transfer_errors $lower_rows $fixed $supply] \
+        [list $out_min [expr {log(0.02)}]] [list -1.0 [expr {log(1e-4)}]] [list $supply 0.0]]
+    lassign $values out_low log_knee_low
+    dict merge $fixed [dict create out_low_v $out_low knee_low_v [expr {exp($log_knee_low)}]]
 }
 
 # Largest |model - out| over the rows, and the IN_INT voltage where it is.
@@ -388,6 +370,166 @@ proc model_fit::transfer_residual {rows parameters supply} {
     }
     if {$where eq {}} {
         error "no transfer rows"
+    }
+    list $largest $where
+}
+
+# ---------------------------------------------------------------- rise limit
+# Past the knee of a slow upward ramp the tail PMOS leaves saturation, and
+# out rises at most at
+#     (wall e^(-(out - at) / wall_v) + tail e^(-(out - at) / tail_v)) tanh(drive / drive_v)
+# with drive = transfer - out, a rate of out alone once the drive is large.
+proc model_fit::rise_rate {out drive parameters} {
+    if {$drive <= 0.0} {
+        return 0.0
+    }
+    set from [expr {$out - [dict get $parameters rise_limit_at_v]}]
+    set wall [expr {-$from / [dict get $parameters rise_wall_v]}]
+    set tail [expr {-$from / [dict get $parameters rise_tail_v]}]
+    expr {([dict get $parameters rise_wall_rate] * exp(min($wall, 700.0))
+        + [dict get $parameters rise_tail_rate] * exp(min($tail, 700.0)))
+        * tanh($drive / [dict get $parameters rise_drive_v])}
+}
+
+# rows are {time pad in_int out} of the transfer bench, in rising time.
+# Returns the rows past the knee as {time in_int out rate drive} and the
+# pad's ramp rate. The knee is the first row above half the supply where
+# out rises slower than share of the ramp.
+proc model_fit::rise_rows {rows supply transfer {share 0.99}} {
+    if {[llength $rows] < 10} {
+        error "a rise limit needs ten rows, got [llength $rows]"
+    }
+    set last -inf
+    set ramp_points {}
+    foreach row $rows {
+        if {[llength $row] != 4} {
+            error "rise row '$row' is not time, pad, IN_INT, out"
+        }
+        foreach value $row what {time pad IN_INT out} {
+            finite $value "$what"
+        }
+        if {[lindex $row 0] <= $last} {
+            error "rise rows do not go forward in time at [lindex $row 0] s"
+        }
+        set last [lindex $row 0]
+        lappend ramp_points [lrange $row 0 1]
+    }
+    set ramp [lindex [line $ramp_points] 1]
+    if {$ramp <= 0.0} {
+        error "the pad does not ramp up"
+    }
+
+    set result {}
+    for {set index 1} {$index < [llength $rows] - 1} {incr index} {
+        lassign [lindex $rows [expr {$index - 1}]] t0 - - o0
+        lassign [lindex $rows $index] time pad in out
+        lassign [lindex $rows [expr {$index + 1}]] t1 - - o1
+        set rate [expr {($o1 - $o0) / ($t1 - $t0)}]
+        if {$result eq {} && !($out > 0.5 * $supply && $rate < $share * $ramp)} {
+            continue
+        }
+        lappend result [list $time $in $out $rate \
+            [expr {[transfer_out $in $transfer $supply] - $out}]]
+    }
+    if {[llength $result] < 10} {
+        error "the output never falls behind the ramp past half the supply"
+    }
+    list $result $ramp
+}
+
+proc model_fit::rise_errors {rows floor values} {
+    lassign $values log_wall wall_slope log_tail tail_slope log_drive
+    set parameters [dict create rise_limit_at_v [lindex $rows 0 2] \
+        rise_wall_rate [expr {exp($log_wall)}] rise_wall_v [expr {1.0 / $wall_slope}] \
+        rise_tail_rate [expr {exp($log_tail)}] rise_tail_v [expr {1.0 / $tail_slope}] \
+        rise_drive_v [expr {exp($log_drive)}]]
+    set errors {}
+    foreach row $rows {
+        lassign $row time in out rate drive
+        lappend errors [expr {log(([rise_rate $out $drive $parameters] + $floor)
+            / ($rate + $floor))}]
+    }
+    return $errors
+}
+
+# The rates past the knee, IN_INT clamped or not, are fitted on a log scale
+# that stops at floor times the ramp, so that the last rows, where out
+# nearly stands, do not steer the fit. At most 200 rows are used, evenly
+# spread, and the best of four starts wins.
+proc model_fit::rise_limit {rows supply transfer {floor 0.02}} {
+    lassign [rise_rows $rows $supply $transfer] past ramp
+    set fitted {}
+    foreach row $past {
+        lassign $row time in out rate drive
+        if {$rate > 0.0 && $drive > 0.0} {
+            lappend fitted $row
+        }
+    }
+    if {[llength $fitted] < 10} {
+        error "[llength $fitted] rows past the knee rise with a positive drive"
+    }
+    set stride [expr {([llength $fitted] + 199) / 200}]
+    set sample {}
+    for {set index 0} {$index < [llength $fitted]} {incr index $stride} {
+        lappend sample [lindex $fitted $index]
+    }
+
+    set errors [list model_fit::rise_errors $sample [expr {$floor * $ramp}]]
+    set lower [list -50.0 10.0 -50.0 0.1 [expr {log(1e-4)}]]
+    set upper [list 50.0 1000.0 50.0 200.0 [expr {log(0.5)}]]
+    set best {}
+    foreach wall_slope {30.0 300.0} {
+        foreach drive {0.003 0.03} {
+            set start [list [expr {log(2.0 * $ramp)}] $wall_slope [expr {log($ramp)}] 10.0 \
+                [expr {log($drive)}]]
+            set values [least_squares $errors $start $lower $upper]
+            set cost [sum_squares [{*}$errors $values]]
+            if {$best eq {} || $cost < [lindex $best 0]} {
+                set best [list $cost $values]
+            }
+        }
+    }
+    lassign [lindex $best 1] log_wall wall_slope log_tail tail_slope log_drive
+    dict create rise_limit_at_v [lindex $fitted 0 2] \
+        rise_wall_rate [expr {exp($log_wall)}] rise_wall_v [expr {1.0 / $wall_slope}] \
+        rise_tail_rate [expr {exp($log_tail)}] rise_tail_v [expr {1.0 / $tail_slope}] \
+        rise_drive_v [expr {exp($log_drive)}]
+}
+
+# The law replayed on the transfer bench from its knee, with IN_INT as the
+# bench had it and a follower that is otherwise instant: each row's out
+# solves out = previous + h rate(out) by bisection, and falls to the
+# transfer at once. Returns the largest |replay - out| and the time there.
+proc model_fit::rise_replay {rows supply transfer parameters} {
+    lassign [rise_rows $rows $supply $transfer] past ramp
+    lassign [lindex $past 0] time in replay
+    set largest 0.0
+    set where $time
+    foreach row [lrange $past 1 end] {
+        lassign $row next in out
+        set h [expr {$next - $time}]
+        set target [transfer_out $in $transfer $supply]
+        if {$target <= $replay} {
+            set replay $target
+        } else {
+            set low $replay
+            set high $target
+            for {set step 0} {$step < 60} {incr step} {
+                set middle [expr {0.5 * ($low + $high)}]
+                if {$middle - $replay - $h * [rise_rate $middle [expr {$target - $middle}] \
+                        $parameters] > 0.0} {
+                    set high $middle
+                } else {
+                    set low $middle
+                }
+            }
+            set replay [expr {0.5 * ($low + $high)}]
+        }
+        if {abs($replay - $out) > $largest} {
+            set largest [expr {abs($replay - $out)}]
+            set where $next
+        }
+        set time $next
     }
     list $largest $where
 }
