@@ -379,3 +379,81 @@ from growing, and a Newton step on a junction behind a well resistance
 oscillated between two branches of the bracket. Each is fixed and covered
 by model_tb (slew rates, points on a steady input and on a ramp, the ramp
 lag, the clamp with a well resistance).
+
+1.29 Event-driven model, points for a held output
+-------------------------------------------------
+
+The event-driven model first took a point whenever out or pad_v had moved by
+hold_v (1 mV), so that a reader that did not interpolate saw them within
+1 mV. On the 10 kHz sine that is a point every 20 ns or so, and the model
+ran only 1.2 to 1.5 times faster than the transistors under Icarus (record
+of commit c41e61f). Each real output now carries its slope on the chord to
+the next point, and points are spaced by tolerance_v alone, so a settled
+ramp costs one point. Stepped points are taken one step ahead, so that the
+chord is known when they are shown.
+
+Without hold_v the stepped run at first checked only the step error against
+two half steps. On the slow ramp above VDD that let one step of 3.3 ms cross
+the onset of the clamp: both ends were right, and the chord between them
+was 458 % off in pad current at tt. Each step now also holds its midpoint
+within tolerance_v of the chord.
+
+1.30 Event-driven model under Verilator
+---------------------------------------
+
+Built by Verilator 5.046 for its speed, the model would not compile, then
+hung at time zero, then lost the slope of a ramp. The causes were these:
+
+- $abs is not a standard system function. The model has its own magnitude.
+- A real delay below one unit of the time precision is truncated to zero,
+  so a wake 0.99999 ps ahead fired in the same time slot again and again.
+  Delays are rounded up to whole picoseconds.
+- $realtime times a constant comes out in whole time units, so every wake
+  within a nanosecond of the last point moved the state nowhere. The time
+  is read into a variable first.
+- An always block whose only statement stores $realtime is never run, which
+  broke the testbench's chord reader. Each such block also counts points.
+
+The wake is one process a point (fork and join_none), which a later point
+voids through a counter, in place of a timer that a fork, a delay and
+disable stopped. model_tb runs in both simulators in `make model-check`.
+
+1.31 Slewing follower, charge of the input pair's tail
+------------------------------------------------------
+
+The model's integrator slewed at one rate from the start of an edge and was
+121 mV off the transistors on the step while slewing at tt (136 mV at
+ff_cold). In the transistors the tail of the PMOS input pair follows a
+falling IN_INT down by about 1.9 V and passes its charge through the
+conducting input device into Cc, so the output falls near 16.8 V/us at 7 ns
+and settles to 9.0 V/us by 60 ns. An initial step of the integrator would add
+that charge at once, and a rate that grows with the overdrive peaks at 40 to
+60 ns, too late. While it slews, the integrator now takes a share of every
+move of IN_INT (slew_rise_coupling, slew_fall_coupling), fitted with the rate
+on the slew bench by running the model's own follower. The step is now 24 to
+45 mV off while slewing (limit 50 mV). The rest is the transistors' overshoot
+of some 35 mV at the end of a rise, which the model does not form.
+
+1.32 Transfer inside the range and above it
+-------------------------------------------
+
+The sine row missed at ss_hot (0.1007 mV against 0.1 mV). Split into
+harmonics of 10 kHz, the difference was mostly a second harmonic of
+-47.5 uV in phase with the sine, the DC curvature of the follower (4.1e-5 /V2
+at ss_hot), which a straight transfer cannot hold. A curvature about 1.5 V,
+fitted by a parabola over 0.3 to 2.7 V on the transfer bench, brings the row
+to 0.067 mV at ss_hot. A second harmonic in quadrature of 39 uV is left, a
+delay that grows by about 0.86 ns a volt.
+
+Above the input range a rounded ceiling, and then a ceiling that climbs as
+the log of its overdrive, both missed the ramp above VDD at ss_hot (74 and
+93 mV against 20 mV). Past the knee the tail PMOS leaves saturation and the
+output climbs at a rate that depends on the output alone, the same on the
+transfer bench and on the ramp above VDD. A transfer of IN_INT follows it
+only at the ramp rate it was fitted on, and at ss_hot that ramp is 14 %
+slower, and the clamp holds IN_INT from 7.5 ms while the output climbs
+another 80 mV. The transfer above the range now goes to its DC level, the
+supply, and the rise of the output is limited past the knee by two
+exponentials of out times tanh of the drive, stepped with backward Euler,
+fitted to the transfer bench's own rate of rise. The ramp above VDD is now
+2.4 to 6.9 mV off at every corner.
