@@ -38,7 +38,7 @@ The blocks are placed in the files below.
 | input_core | ip/input_core.spice, ip/follower.spice | pad out fb vbp vdd vss (fb must be tied to out) |
 | bias_mirror | ip/bias_mirror.spice | ibias vbp vdd vss |
 | SCR core | va/scr.va (Verilog-A, compiled by OpenVAF) | anode, n-well, p-base, cathode |
-| real-number model | model/delta_guard.sv (SystemVerilog, Icarus) | pad pad_slope pad_rs pad_v pad_i out vdd vss ibias scr_down_on scr_up_on settled |
+| real-number model | model/delta_guard.sv (SystemVerilog, Icarus and Verilator) | pad pad_slope pad_rs pad_v pad_v_slope pad_i pad_i_slope out out_slope vdd vss ibias scr_down_on scr_up_on settled |
 
 The table below lists the kit devices of each block.
 
@@ -158,8 +158,9 @@ Magic, extracts it with `signoff extract` and writes the simulated netlist
 build/extracted/input_core_sim.spice, in which layout/extracted.tcl takes off
 the plate overlap of each MIM unit that Magic counts as wiring (measured by
 layout/mim_units.tcl on a lone unit of each size). `make test` runs the unit tests of the
-project's own measurements, the self-checking Icarus testbench of the
-real-number model (tests/model_tb.sv), and then `signoff run` on every
+project's own measurements, the self-checking testbench of the real-number
+model (tests/model_tb.sv) under Icarus and under Verilator, and then
+`signoff run` on every
 configuration in signoff/ (delta_guard.toml for the whole input,
 input_core.toml for the drawn core).
 
@@ -170,7 +171,8 @@ make test
 
 The project needs these tools on the machine: `signoff` (the sign-off command,
 installed with the machine image), ngspice 45, OpenVAF, Magic, Netgen, Tcl
-8.6, GNU Make, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. KLayout
+8.6, GNU Make, Icarus Verilog, Verilator 5.046 and the SKY130 PDK under
+`$PDK_ROOT`. KLayout
 is needed only for `make layout-png`, and gnuplot only for `make plots`.
 `.ci/run` installs the Debian packages among them (Tcl, Make, rsync and
 Icarus Verilog) and stops if one of the others is missing. Only a last line of
