@@ -21,10 +21,14 @@ namespace eval model {
         slew_rise slew_fall loop_unity_hz loop_pole_hz loop_zero_hz
         r_series_ohm c_pad_f c_int_f
         leak_floor_a leak_floor_s leak_hot_a leak_hot_s leak_activation_ev
-        vss_diode_is_a vss_diode_n vss_diode_rs_ohm vss_diode_rwell_ohm vss_diode_iwell_a
-        vdd_diode_is_a vdd_diode_n vdd_diode_rs_ohm vdd_diode_rwell_ohm vdd_diode_iwell_a
-        clamp_up_is_a clamp_up_n clamp_up_rs_ohm clamp_up_rwell_ohm clamp_up_iwell_a
-        clamp_down_is_a clamp_down_n clamp_down_rs_ohm clamp_down_rwell_ohm clamp_down_iwell_a
+        vss_diode_is_a vss_diode_n vss_diode_rs_ohm
+        vss_diode_well_is_a vss_diode_well_n vss_diode_well_ohm
+        vss_diode_trigger_is_a vss_diode_trigger_n vss_diode_trigger_ohm
+        vdd_diode_is_a vdd_diode_n vdd_diode_rs_ohm
+        vdd_diode_well_is_a vdd_diode_well_n vdd_diode_well_ohm
+        vdd_diode_trigger_is_a vdd_diode_trigger_n vdd_diode_trigger_ohm
+        clamp_up_is_a clamp_up_n clamp_up_rs_ohm
+        clamp_down_is_a clamp_down_n clamp_down_rs_ohm
         scr_down_trigger_v scr_down_holding_v scr_down_holding_a scr_down_on_ohm
         scr_up_trigger_v scr_up_holding_v scr_up_holding_a scr_up_on_ohm scr_up_ramp_trigger_v
         sense_tau_s sense_on_fraction
@@ -202,7 +206,11 @@ proc model::clamp {} {
     # R_ser is the slope of its drop against the clamp current.
     set result [dict create r_series_ohm [lindex [model_fit::line $drops] 1]]
     dict for {name points} $curves {
-        set fit [model_fit::diode $points [setting TEMP]]
+        if {$name in {vss_diode vdd_diode}} {
+            set fit [model_fit::scr_diode $points [setting TEMP]]
+        } else {
+            set fit [model_fit::diode $points [setting TEMP]]
+        }
         dict for {key value} $fit {
             dict set result ${name}_$key $value
         }

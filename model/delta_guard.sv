@@ -44,27 +44,33 @@ module delta_guard #(
     parameter real leak_hot_s          = 6.338e-11,  // A/V, 125 C
     parameter real leak_activation_ev  = 0.6043,     // eV
 
-    // diodes: v = n vt ln(1 + i/is) + i (rs + rwell / (1 + i/iwell))
-    parameter real vss_diode_is_a      = 1.541e-14,  // scr_down, VSS to pad
-    parameter real vss_diode_n         = 1,
-    parameter real vss_diode_rs_ohm    = 0.1253,
-    parameter real vss_diode_rwell_ohm = 2023,
-    parameter real vss_diode_iwell_a   = 0.000174,
-    parameter real vdd_diode_is_a      = 2.955e-14,  // scr_up, pad to VDD
-    parameter real vdd_diode_n         = 1,
-    parameter real vdd_diode_rs_ohm    = 6.052,
-    parameter real vdd_diode_rwell_ohm = 1941,
-    parameter real vdd_diode_iwell_a   = 0.000189,
-    parameter real clamp_up_is_a       = 7.823e-16,  // D_up, IN_INT to VDD
-    parameter real clamp_up_n          = 1.363,
-    parameter real clamp_up_rs_ohm     = 0,
-    parameter real clamp_up_rwell_ohm  = 12.1,
-    parameter real clamp_up_iwell_a    = 8.646e-08,
-    parameter real clamp_down_is_a     = 5.408e-15,  // D_dn, VSS to IN_INT
-    parameter real clamp_down_n        = 1.077,
-    parameter real clamp_down_rs_ohm   = 0.01003,
-    parameter real clamp_down_rwell_ohm = 1.716e+05,
-    parameter real clamp_down_iwell_a  = 1.082e-09,
+    // diodes: each path is v = n vt ln(1 + i/is) + i r. An SCR diode is three
+    // paths in parallel, forward only: the bare junction, then the well
+    // junction and the trigger transistor behind the well resistors.
+    parameter real vss_diode_is_a          = 1.286e-15,  // scr_down, VSS to pad
+    parameter real vss_diode_n             = 1.363,
+    parameter real vss_diode_rs_ohm        = 0,
+    parameter real vss_diode_well_is_a     = 1.565e-13,
+    parameter real vss_diode_well_n        = 1.166,
+    parameter real vss_diode_well_ohm      = 878.9,
+    parameter real vss_diode_trigger_is_a  = 3.143e-11,
+    parameter real vss_diode_trigger_n     = 2.071,
+    parameter real vss_diode_trigger_ohm   = 2.654e+04,
+    parameter real vdd_diode_is_a          = 1.046e-15,  // scr_up, pad to VDD, guard on
+    parameter real vdd_diode_n             = 1.354,
+    parameter real vdd_diode_rs_ohm        = 6.07,
+    parameter real vdd_diode_well_is_a     = 4.503e-13,
+    parameter real vdd_diode_well_n        = 1.202,
+    parameter real vdd_diode_well_ohm      = 382.8,
+    parameter real vdd_diode_trigger_is_a  = 8.362e-10,
+    parameter real vdd_diode_trigger_n     = 3.221,
+    parameter real vdd_diode_trigger_ohm   = 300.1,
+    parameter real clamp_up_is_a           = 7.823e-16,  // D_up, IN_INT to VDD
+    parameter real clamp_up_n              = 1.363,
+    parameter real clamp_up_rs_ohm         = 0,
+    parameter real clamp_down_is_a         = 5.373e-15,  // D_dn, VSS to IN_INT
+    parameter real clamp_down_n            = 1.077,
+    parameter real clamp_down_rs_ohm       = 0,
 
     // SCRs, pad to VSS and VDD to pad
     parameter real scr_down_trigger_v  = 10.9,
@@ -140,7 +146,11 @@ module delta_guard #(
     endfunction
 
     localparam real vss_diode_is  = saturation(vss_diode_is_a, vss_diode_n);
+    localparam real vss_well_is   = saturation(vss_diode_well_is_a, vss_diode_well_n);
+    localparam real vss_trigger_is = saturation(vss_diode_trigger_is_a, vss_diode_trigger_n);
     localparam real vdd_diode_is  = saturation(vdd_diode_is_a, vdd_diode_n);
+    localparam real vdd_well_is   = saturation(vdd_diode_well_is_a, vdd_diode_well_n);
+    localparam real vdd_trigger_is = saturation(vdd_diode_trigger_is_a, vdd_diode_trigger_n);
     localparam real clamp_up_is   = saturation(clamp_up_is_a, clamp_up_n);
     localparam real clamp_down_is = saturation(clamp_down_is_a, clamp_down_n);
 
@@ -165,47 +175,57 @@ module delta_guard #(
         return $ln(1.0 + $exp(x));
     endfunction
 
-    // Diode with series and well resistance, forward voltage v. The junction
-    // voltage lies between 0 and v, so Newton is kept inside that bracket.
-    task automatic diode(input real v, input real is_a, input real n, input real rs,
-                         input real rwell, input real iwell,
-                         output real current, output real slope);
-        real nvt, vj, low, high, i, gj, r, dr, f, df, next;
+    // One path, forward voltage v. With y = i + is and w = r y / (n vt),
+    // w + ln w = L; Newton in t = ln w starts at the top of its bracket, ln L
+    // or L, and since e^t + t is convex it falls onto the root without passing it.
+    // Reverse currents are too small to drop anything across r.
+    task automatic junction(input real v, input real is_a, input real n, input real r,
+                            output real current, output real slope);
+        real nvt, level, t, e, step, y;
+        current = 0.0;
+        slope   = 0.0;
+        if (is_a <= 0.0)
+            return;
         nvt = n * thermal_v;
-        vj = v;
-        i  = is_a * (limited_exp(vj / nvt) - 1.0);
-        gj = is_a * limited_exp_slope(vj / nvt) / nvt;
-        r  = rs;
-        dr = 0.0;
-        if (v > 0.0 && rs + rwell > 0.0) begin
-            low  = 0.0;
-            high = v;
-            for (int k = 0; k < 4 * iteration_limit; k++) begin
-                i  = is_a * (limited_exp(vj / nvt) - 1.0);
-                gj = is_a * limited_exp_slope(vj / nvt) / nvt;
-                r  = rs;
-                dr = 0.0;
-                if (rwell > 0.0) begin
-                    r  = rs + rwell / (1.0 + i / iwell);
-                    dr = -rwell / iwell / ((1.0 + i / iwell) * (1.0 + i / iwell));
-                end
-                f  = vj + i * r - v;
-                df = 1.0 + gj * (r + i * dr);
-                if (f > 0.0)
-                    high = vj;
-                else
-                    low = vj;
-                // Newton where it shrinks the bracket fast, bisection otherwise
-                next = vj - f / df;
-                if (next <= low || next >= high || $abs(f / df) > 0.25 * (high - low))
-                    next = 0.5 * (low + high);
-                if ($abs(next - vj) < 1e-13 || high - low < 1e-13)
-                    break;
-                vj = next;
-            end
+        if (r <= 0.0 || v <= 0.0) begin
+            current = is_a * (limited_exp(v / nvt) - 1.0);
+            slope   = is_a * limited_exp_slope(v / nvt) / nvt;
+            return;
         end
-        current = i;
-        slope   = gj / (1.0 + gj * (r + i * dr));
+        level = (v + is_a * r) / nvt + $ln(is_a * r / nvt);
+        t = (level > 1.0) ? $ln(level) : level;
+        for (int k = 0; k < iteration_limit; k++) begin
+            e    = $exp(t);
+            step = (e + t - level) / (e + 1.0);
+            t   -= step;
+            if (step < 1e-13)
+                break;
+        end
+        y       = nvt * $exp(t) / r;
+        current = y - is_a;
+        slope   = 1.0 / (r + nvt / y);
+    endtask
+
+    task automatic scr_diode(input real v,
+                             input real is_a, input real n, input real rs,
+                             input real well_is, input real well_n, input real well_ohm,
+                             input real trigger_is, input real trigger_n, input real trigger_ohm,
+                             output real current, output real slope);
+        real i, g;
+        current = 0.0;
+        slope   = 0.0;
+
+        // The pad's reverse currents are in the leakage law, and the fitted
+        // saturation currents of the well paths are no junction's own.
+        if (v <= 0.0)
+            return;
+        junction(v, is_a, n, rs, current, slope);
+        junction(v, well_is, well_n, well_ohm, i, g);
+        current += i;
+        slope   += g;
+        junction(v, trigger_is, trigger_n, trigger_ohm, i, g);
+        current += i;
+        slope   += g;
     endtask
 
     // ------------------------------------------------------------ SCR on-state
@@ -235,8 +255,9 @@ module delta_guard #(
         real i, g;
         current = leak_a + leak_s * v;
         slope   = leak_s;
-        diode(ground_v - v, vss_diode_is, vss_diode_n, vss_diode_rs_ohm,
-              vss_diode_rwell_ohm, vss_diode_iwell_a, i, g);
+        scr_diode(ground_v - v, vss_diode_is, vss_diode_n, vss_diode_rs_ohm,
+                  vss_well_is, vss_diode_well_n, vss_diode_well_ohm,
+                  vss_trigger_is, vss_diode_trigger_n, vss_diode_trigger_ohm, i, g);
         current -= i;
         slope   += g;
         if (down_on) begin
@@ -244,8 +265,9 @@ module delta_guard #(
                                   scr_down_on_ohm);
             slope   += 1.0 / scr_down_on_ohm;
         end
-        diode(v - supply_v, vdd_diode_is, vdd_diode_n, vdd_diode_rs_ohm,
-              vdd_diode_rwell_ohm, vdd_diode_iwell_a, i, g);
+        scr_diode(v - supply_v, vdd_diode_is, vdd_diode_n, vdd_diode_rs_ohm,
+                  vdd_well_is, vdd_diode_well_n, vdd_diode_well_ohm,
+                  vdd_trigger_is, vdd_diode_trigger_n, vdd_diode_trigger_ohm, i, g);
         current += i;
         slope   += g;
         if (up_on) begin
@@ -257,12 +279,10 @@ module delta_guard #(
 
     task automatic internal_branches(input real v, output real current, output real slope);
         real i, g;
-        diode(v - supply_v, clamp_up_is, clamp_up_n, clamp_up_rs_ohm,
-              clamp_up_rwell_ohm, clamp_up_iwell_a, i, g);
+        junction(v - supply_v, clamp_up_is, clamp_up_n, clamp_up_rs_ohm, i, g);
         current = i;
         slope   = g;
-        diode(ground_v - v, clamp_down_is, clamp_down_n, clamp_down_rs_ohm,
-              clamp_down_rwell_ohm, clamp_down_iwell_a, i, g);
+        junction(ground_v - v, clamp_down_is, clamp_down_n, clamp_down_rs_ohm, i, g);
         current -= i;
         slope   += g;
     endtask
@@ -360,10 +380,11 @@ module delta_guard #(
     endfunction
 
     // ------------------------------------------------------------ linear segment
-    // Inside the rails every diode carries its saturation current, the
-    // transfer is its line and the integrator does not slew, so the four
-    // states follow x' = A x + b0 + b1 t exactly: the network's two real modes
-    // drive the follower, whose own response is e^(A_f t).
+    // Inside the rails each clamp diode carries its saturation current and
+    // each SCR diode none, the transfer is its line and the integrator does
+    // not slew, so the four states follow x' = A x + b0 + b1 t exactly: the
+    // network's two real modes drive the follower, whose own response is
+    // e^(A_f t).
     real seg_p0p, seg_p0i, seg_p1p, seg_p1i;      // network affine part
     real seg_l1, seg_l2;                           // network modes
     real seg_r1p, seg_r1i, seg_r2p, seg_r2i;       // their amplitudes
@@ -391,8 +412,7 @@ module delta_guard #(
         a12 = series_g / c_pad_f;
         a21 = series_g / c_int_f;
         a22 = -series_g / c_int_f;
-        b0p = (gs * (source_v + source_slope * (state_time - source_time)) - leak_a
-               - vss_diode_is + vdd_diode_is) / c_pad_f;
+        b0p = (gs * (source_v + source_slope * (state_time - source_time)) - leak_a) / c_pad_f;
         b1p = gs * source_slope / c_pad_f;
         b0i = (clamp_up_is - clamp_down_is) / c_int_f;
 

@@ -57,6 +57,8 @@ module model_tb;
         .loop_unity_hz(unity_hz), .loop_pole_hz(pole_hz), .loop_zero_hz(zero_hz),
         .slew_rise(rise), .slew_fall(fall),
         .vss_diode_is_a(1e-20), .vdd_diode_is_a(1e-20),
+        .vss_diode_well_is_a(0.0), .vss_diode_trigger_is_a(0.0),
+        .vdd_diode_well_is_a(0.0), .vdd_diode_trigger_is_a(0.0),
         .clamp_up_is_a(1e-20), .clamp_down_is_a(1e-20)
     ) transfer (
         .pad(t_pad), .pad_slope(t_slope), .pad_rs(source_ohm), .pad_v(t_pad_v),
@@ -82,6 +84,8 @@ module model_tb;
         .out_high_drop_v(s_drop), .knee_high_v(s_knee),
         .leak_floor_a(0.0), .leak_floor_s(0.0), .leak_hot_a(0.0), .leak_hot_s(0.0),
         .vss_diode_is_a(1e-20), .vdd_diode_is_a(1e-20),
+        .vss_diode_well_is_a(0.0), .vss_diode_trigger_is_a(0.0),
+        .vdd_diode_well_is_a(0.0), .vdd_diode_trigger_is_a(0.0),
         .clamp_up_is_a(1e-20), .clamp_down_is_a(1e-20)
     ) saturation (
         .pad(s_pad), .pad_slope(0.0), .pad_rs(1.0), .pad_v(s_pad_v), .pad_i(s_pad_i),
@@ -110,6 +114,8 @@ module model_tb;
         .leak_hot_a(hot_a), .leak_hot_s(hot_s),
         .leak_activation_ev(ea),
         .vss_diode_is_a(1e-20), .vdd_diode_is_a(1e-20),
+        .vss_diode_well_is_a(0.0), .vss_diode_trigger_is_a(0.0),
+        .vdd_diode_well_is_a(0.0), .vdd_diode_trigger_is_a(0.0),
         .clamp_up_is_a(1e-20), .clamp_down_is_a(1e-20)
     ) leak_hot (
         .pad(l_pad), .pad_slope(0.0), .pad_rs(1.0), .pad_v(l_hot_v), .pad_i(l_hot_i),
@@ -122,6 +128,8 @@ module model_tb;
         .leak_hot_a(hot_a), .leak_hot_s(hot_s),
         .leak_activation_ev(ea),
         .vss_diode_is_a(1e-20), .vdd_diode_is_a(1e-20),
+        .vss_diode_well_is_a(0.0), .vss_diode_trigger_is_a(0.0),
+        .vdd_diode_well_is_a(0.0), .vdd_diode_trigger_is_a(0.0),
         .clamp_up_is_a(1e-20), .clamp_down_is_a(1e-20)
     ) leak_warm (
         .pad(l_pad), .pad_slope(0.0), .pad_rs(1.0), .pad_v(l_warm_v), .pad_i(l_warm_i),
@@ -130,17 +138,21 @@ module model_tb;
     );
 
     // ------------------------------------------------------------ clamp
-    // SCR diodes of 1e-15 A, n = 1, and a well resistance of 1 kohm that
-    // halves at 1 mA; the secondary clamp is kept out of the way
-    localparam real well_ohm = 1e3;
+    // SCR diodes of three equal paths, 1e-15 A, n = 1 and 1.5 kohm each, so
+    // that each path carries a third; the secondary clamp is kept out of the way
+    localparam real path_ohm = 1.5e3;
     real c_pad_src, c_pad_v, c_pad_i, c_out, c_settled;
     logic c_down, c_up;
     delta_guard #(
         .leak_floor_a(0.0), .leak_floor_s(0.0), .leak_hot_a(0.0), .leak_hot_s(0.0),
-        .vss_diode_is_a(1e-15), .vss_diode_n(1.0), .vss_diode_rs_ohm(0.0),
-        .vss_diode_rwell_ohm(well_ohm), .vss_diode_iwell_a(1e-3),
-        .vdd_diode_is_a(1e-15), .vdd_diode_n(1.0), .vdd_diode_rs_ohm(0.0),
-        .vdd_diode_rwell_ohm(well_ohm), .vdd_diode_iwell_a(1e-3),
+        .vss_diode_is_a(1e-15), .vss_diode_n(1.0), .vss_diode_rs_ohm(path_ohm),
+        .vss_diode_well_is_a(1e-15), .vss_diode_well_n(1.0), .vss_diode_well_ohm(path_ohm),
+        .vss_diode_trigger_is_a(1e-15), .vss_diode_trigger_n(1.0),
+        .vss_diode_trigger_ohm(path_ohm),
+        .vdd_diode_is_a(1e-15), .vdd_diode_n(1.0), .vdd_diode_rs_ohm(path_ohm),
+        .vdd_diode_well_is_a(1e-15), .vdd_diode_well_n(1.0), .vdd_diode_well_ohm(path_ohm),
+        .vdd_diode_trigger_is_a(1e-15), .vdd_diode_trigger_n(1.0),
+        .vdd_diode_trigger_ohm(path_ohm),
         .clamp_up_is_a(1e-25), .clamp_down_is_a(1e-25)
     ) clamp (
         .pad(c_pad_src), .pad_slope(0.0), .pad_rs(1e3), .pad_v(c_pad_v), .pad_i(c_pad_i),
@@ -274,10 +286,9 @@ module model_tb;
         scale = $exp(-ea / boltzmann * (1.0 / (85.0 + kelvin) - 1.0 / (125.0 + kelvin)));
         check("leakage at 85 C", l_warm_i, floor_a + scale * (hot_a + hot_s * 2.0), 1e-13);
 
-        // clamp at 1 mA through 1 kohm beyond each rail, half the well
-        // resistance in series
+        // clamp at 1 mA through 1 kohm beyond each rail, a third in each path
         thermal = boltzmann * (27.0 + kelvin);
-        onset = thermal * $ln(1e-3 / 1e-15) + 1e-3 * 0.5 * well_ohm;
+        onset = thermal * $ln(1.0 + 1e-3 / 3.0 / 1e-15) + 1e-3 / 3.0 * path_ohm;
         c_pad_src = 5.0 + onset + 1.0;
         #1000;
         check("clamp above VDD", c_pad_v - 5.0, onset, 2e-3);

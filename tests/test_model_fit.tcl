@@ -218,9 +218,14 @@ check_error model_leakage_garbled {
 }
 
 # ---------------------------------------------------------------- diode
-# 1e-15 A, n = 1.3, 2 ohm, a 600 ohm well giving way above 0.3 mA, at 27 C,
-# 5 points a decade from 1 uA to 100 mA
-set diode_known [dict create is_a 1e-15 n 1.3 rs_ohm 2.0 rwell_ohm 600.0 iwell_a 3e-4]
+# one path of 1e-15 A, n = 1.3 and 2 ohm at 27 C, 5 points a decade from 1 uA
+# to 100 mA
+set diode_known [dict create is_a 1e-15 n 1.3 rs_ohm 2.0]
+
+# an SCR diode: bare junction, well junction behind 900 ohm, and a softer
+# path behind 3 kohm
+set scr_known [dict create is_a 1e-15 n 1.36 rs_ohm 2.0 \
+    well_is_a 2e-13 well_n 1.1 well_ohm 900.0 trigger_is_a 1e-11 trigger_n 1.8 trigger_ohm 3000.0]
 
 proc diode_points {parameters temperature {from -6} {to -1}} {
     set points {}
@@ -231,18 +236,55 @@ proc diode_points {parameters temperature {from -6} {to -1}} {
     return $points
 }
 
+# 1 mA through 1e-15 A, n = 1 and 1 kohm at 27 C needs vt ln(1 + 1e12) + 1 V
+check model_path_known_answer {
+    set thermal [model_fit::thermal_voltage 27]
+    set voltage [expr {$thermal * log(1.0 + 1e12) + 1.0}]
+    lassign [model_fit::path_current $voltage 1e-15 1.0 1e3 $thermal] current slope
+    expr {[relative $current 1e-3 1e-9]
+        && [relative $slope [expr {1.0 / (1e3 + $thermal / (1e-3 + 1e-15))}] 1e-9]}
+}
+
+check model_path_without_resistance {
+    set thermal [model_fit::thermal_voltage 27]
+    lassign [model_fit::path_current 0.6 1e-15 1.2 0.0 $thermal] current
+    relative $current [expr {1e-15 * (exp(0.6 / (1.2 * $thermal)) - 1.0)}] 1e-12
+}
+
+check model_path_reverse {
+    lassign [model_fit::path_current -0.05 1e-12 1.0 100.0 0.025] current slope
+    expr {[relative $current [expr {1e-12 * (exp(-2.0) - 1.0)}] 1e-12]
+        && [relative $slope [expr {1e-12 * exp(-2.0) / 0.025}] 1e-12]}
+}
+
+# three equal paths carry three times the current of one
+check model_diode_paths_add {
+    set one [dict create is_a 1e-14 n 1.1 rs_ohm 500.0]
+    set three [dict merge $one [dict create well_is_a 1e-14 well_n 1.1 well_ohm 500.0 \
+        trigger_is_a 1e-14 trigger_n 1.1 trigger_ohm 500.0]]
+    set voltage [model_fit::diode_voltage 1e-4 $one 27]
+    lassign [model_fit::diode_current $voltage $three 27] current
+    expr {[relative $current 3e-4 1e-9]
+        && [relative [model_fit::diode_voltage 3e-4 $three 27] $voltage 1e-9]}
+}
+
+check_error model_diode_paths_half_given {
+    model_fit::diode_current 0.6 [dict create is_a 1e-15 n 1.3 rs_ohm 2.0 well_is_a 1e-13] 27
+}
+check_error model_diode_voltage_reverse {
+    model_fit::diode_voltage -1e-6 $diode_known 27
+}
+
 check model_diode_known_answer {
     set result [model_fit::diode [diode_points $diode_known 27] 27]
     expr {[relative [dict get $result is_a] 1e-15 1e-3]
         && [near [dict get $result n] 1.3 1e-4]
-        && [near [dict get $result rs_ohm] 2.0 1e-3]
-        && [relative [dict get $result rwell_ohm] 600.0 1e-4]
-        && [relative [dict get $result iwell_a] 3e-4 1e-4]}
+        && [near [dict get $result rs_ohm] 2.0 1e-3]}
 }
 
 # a clamp diode without resistance, 0.1 uA to 100 uA at 125 C
 check model_diode_bare {
-    set known [dict create is_a 5e-15 n 1.08 rs_ohm 0.0 rwell_ohm 0.0 iwell_a 1e-5]
+    set known [dict create is_a 5e-15 n 1.08 rs_ohm 0.0]
     set points [diode_points $known 125 -7 -4]
     set result [model_fit::diode $points 125]
     lassign [model_fit::diode_residual $points $result 125] largest
@@ -274,17 +316,41 @@ check_error model_diode_garbled {
     model_fit::diode [lreplace [diode_points $diode_known 27] 3 3 {4e-6 abc}] 27
 }
 
+# The bare junction is found again, the three paths follow the points within
+# 20 uV, and the well path is the one of lower n.
+check model_scr_diode_known_answer {
+    set points [diode_points $scr_known 27]
+    set result [model_fit::scr_diode $points 27]
+    lassign [model_fit::diode_residual $points $result 27] largest
+    expr {[relative [dict get $result is_a] 1e-15 0.05]
+        && [near [dict get $result n] 1.36 2e-3]
+        && [near [dict get $result rs_ohm] 2.0 0.1]
+        && [dict get $result well_n] <= [dict get $result trigger_n]
+        && $largest < 20e-6}
+}
+
+# a lone junction leaves nothing for the well paths
+check_error model_scr_diode_single_junction {
+    model_fit::scr_diode [diode_points $diode_known 27] 27
+}
+check_error model_scr_diode_garbled {
+    model_fit::scr_diode [lreplace [diode_points $scr_known 27] 7 7 {2.5e-5 nan}] 27
+}
+check_error model_scr_diode_few_points {
+    model_fit::scr_diode [lrange [diode_points $scr_known 27] 0 4] 27
+}
+
 # largest residual, with a 4 mV bump at 1 uA or at 100 mA and 2 mV at 1 mA
 check model_diode_residual_worst_low_and_high {
-    set points [diode_points $diode_known 27]
+    set points [diode_points $scr_known 27]
     set middle [lindex $points 15]
     set middle [list [lindex $middle 0] [expr {[lindex $middle 1] + 2e-3}]]
     set low [lreplace $points 15 15 $middle]
     set low [lreplace $low 0 0 [list 1e-6 [expr {[lindex $low 0 1] - 4e-3}]]]
     set high [lreplace $points 15 15 $middle]
     set high [lreplace $high end end [list 0.1 [expr {[lindex $high end 1] + 4e-3}]]]
-    lassign [model_fit::diode_residual $low $diode_known 27] low_v low_at
-    lassign [model_fit::diode_residual $high $diode_known 27] high_v high_at
+    lassign [model_fit::diode_residual $low $scr_known 27] low_v low_at
+    lassign [model_fit::diode_residual $high $scr_known 27] high_v high_at
     expr {[near $low_v 4e-3 1e-12] && [near $low_at 1e-6 1e-18]
         && [near $high_v 4e-3 1e-12] && [near $high_at 0.1 1e-15]}
 }

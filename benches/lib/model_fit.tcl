@@ -417,106 +417,128 @@ proc model_fit::leakage {curves supply} {
 }
 
 # ---------------------------------------------------------------- diode
-# v = n vt ln(1 + i / is) + i (rs + rwell / (1 + i / iwell)), where the well
-# resistance rwell gives way above iwell. For fixed is and iwell the voltage
-# is linear in n, rs and rwell, so a grid over is and iwell with those three
-# by least squares (none negative) gives the start of the full fit.
+# A path is a junction behind a resistance, v = n vt ln(1 + i / is) + i r.
+# A clamp diode is one path (is_a n rs_ohm). An SCR diode is three in
+# parallel: its bare junction, and two paths behind the well and substrate
+# resistors for the well junction and the trigger transistor in weak
+# inversion (well_* and trigger_*, the lower n first).
+namespace eval model_fit {
+    variable path_keys {
+        {is_a n rs_ohm}
+        {well_is_a well_n well_ohm}
+        {trigger_is_a trigger_n trigger_ohm}
+    }
+}
+
 proc model_fit::thermal_voltage {temperature} {
     variable boltzmann_ev
     variable kelvin
     expr {$boltzmann_ev * ($temperature + $kelvin)}
 }
 
+# Current and slope of one path at forward voltage v. With y = i + is and
+# w = r y / (n vt), w + ln w = L. Newton in t = ln w starts at the top of the
+# bracket, ln L or L, and since e^t + t is convex it falls onto the root
+# without passing it. A reverse current drops nothing across r.
+proc model_fit::path_current {voltage is n r thermal} {
+    if {$is <= 0.0} {
+        return {0.0 0.0}
+    }
+    set nvt [expr {$n * $thermal}]
+    if {$r <= 0.0 || $voltage <= 0.0} {
+        set e [expr {exp(min($voltage / $nvt, 700.0))}]
+        return [list [expr {$is * ($e - 1.0)}] [expr {$is * $e / $nvt}]]
+    }
+    set level [expr {($voltage + $is * $r) / $nvt + log($is * $r / $nvt)}]
+    set t [expr {$level > 1.0 ? log($level) : $level}]
+    for {set k 0} {$k < 100} {incr k} {
+        set e [expr {exp($t)}]
+        set step [expr {($e + $t - $level) / ($e + 1.0)}]
+        set t [expr {$t - $step}]
+        if {$step < 1e-13} {
+            break
+        }
+    }
+    set y [expr {$nvt * exp($t) / $r}]
+    list [expr {$y - $is}] [expr {1.0 / ($r + $nvt / $y)}]
+}
+
+# {is n r} of each path that the parameters hold; the first must be there.
+proc model_fit::diode_paths {parameters} {
+    variable path_keys
+    set paths {}
+    foreach keys $path_keys {
+        if {![dict exists $parameters [lindex $keys 0]] && $paths ne {}} {
+            continue
+        }
+        set path {}
+        foreach key $keys {
+            if {![dict exists $parameters $key]} {
+                error "diode parameters lack $key"
+            }
+            lappend path [finite [dict get $parameters $key] $key]
+        }
+        lappend paths $path
+    }
+    return $paths
+}
+
+proc model_fit::paths_current {voltage paths thermal} {
+    set current 0.0
+    set slope 0.0
+    foreach path $paths {
+        lassign [path_current $voltage {*}$path $thermal] i g
+        set current [expr {$current + $i}]
+        set slope [expr {$slope + $g}]
+    }
+    list $current $slope
+}
+
+proc model_fit::diode_current {voltage parameters temperature} {
+    paths_current $voltage [diode_paths $parameters] [thermal_voltage $temperature]
+}
+
+# Forward voltage that carries the current. Each path alone would need more,
+# so the least of those bounds the root from above, and the current being
+# convex in v, Newton from there falls onto it without passing it.
+proc model_fit::paths_voltage {current paths thermal} {
+    if {!($current > 0.0)} {
+        error "a diode current of $current A is not forward"
+    }
+    set voltage inf
+    foreach path $paths {
+        lassign $path is n r
+        if {$is > 0.0} {
+            set voltage [expr {min($voltage,
+                $n * $thermal * log(1.0 + $current / $is) + $current * $r)}]
+        }
+    }
+    if {$voltage == inf} {
+        error "a diode without saturation current"
+    }
+    for {set k 0} {$k < 200} {incr k} {
+        lassign [paths_current $voltage $paths $thermal] i g
+        set step [expr {($i - $current) / $g}]
+        set voltage [expr {$voltage - $step}]
+        if {$step < 1e-13} {
+            break
+        }
+    }
+    return $voltage
+}
+
 proc model_fit::diode_voltage {current parameters temperature} {
-    foreach name {is_a n rs_ohm rwell_ohm iwell_a} {
-        set $name [dict get $parameters $name]
-    }
-    expr {$n * [thermal_voltage $temperature] * log(1.0 + $current / $is_a)
-        + $current * ($rs_ohm + $rwell_ohm / (1.0 + $current / $iwell_a))}
+    paths_voltage $current [diode_paths $parameters] [thermal_voltage $temperature]
 }
 
-proc model_fit::diode_errors {points temperature values} {
-    lassign $values log_is n rs rwell log_iwell
-    set parameters [dict create is_a [expr {exp($log_is)}] n $n rs_ohm $rs \
-        rwell_ohm $rwell iwell_a [expr {exp($log_iwell)}]]
-    set errors {}
-    foreach point $points {
-        lassign $point current voltage
-        lappend errors [expr {[diode_voltage $current $parameters $temperature] - $voltage}]
-    }
-    return $errors
-}
-
-# n, rs and rwell for fixed is and iwell, rs and rwell never negative;
-# returns {cost n rs rwell}, with an infinite cost where n is below least_n.
-proc model_fit::diode_linear {points thermal is iwell least_n} {
-    set best [list inf 0.0 0.0 0.0]
-    foreach free {{1 1} {1 0} {0 1} {0 0}} {
-        lassign $free use_rs use_rwell
-        set rows {}
-        foreach point $points {
-            lassign $point current voltage
-            set row [list [expr {$thermal * log(1.0 + $current / $is)}]]
-            if {$use_rs} {
-                lappend row $current
-            }
-            if {$use_rwell} {
-                lappend row [expr {$current / (1.0 + $current / $iwell)}]
-            }
-            lappend rows [list $row $voltage]
-        }
-        set size [llength [lindex $rows 0 0]]
-        set normal [lrepeat $size [lrepeat $size 0.0]]
-        set right [lrepeat $size 0.0]
-        foreach entry $rows {
-            lassign $entry row voltage
-            for {set i 0} {$i < $size} {incr i} {
-                lset right $i [expr {[lindex $right $i] + [lindex $row $i] * $voltage}]
-                for {set j 0} {$j < $size} {incr j} {
-                    lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $row $i] * [lindex $row $j]}]
-                }
-            }
-        }
-        if {[catch {solve $normal $right} solution]} {
-            continue
-        }
-        set n [lindex $solution 0]
-        set rs 0.0
-        set rwell 0.0
-        set next 1
-        if {$use_rs} {
-            set rs [lindex $solution $next]
-            incr next
-        }
-        if {$use_rwell} {
-            set rwell [lindex $solution $next]
-        }
-        if {$n < $least_n || $rs < 0.0 || $rwell < 0.0} {
-            continue
-        }
-        set cost 0.0
-        foreach point $points {
-            lassign $point current voltage
-            set error [expr {$n * $thermal * log(1.0 + $current / $is)
-                + $current * ($rs + $rwell / (1.0 + $current / $iwell)) - $voltage}]
-            set cost [expr {$cost + $error * $error}]
-        }
-        if {$cost < [lindex $best 0]} {
-            set best [list $cost $n $rs $rwell]
-        }
-    }
-    return $best
-}
-
-# points are {current voltage} pairs in rising current, at least six. The
-# emission coefficient is held within least_n to most_n.
-proc model_fit::diode {points temperature {least_n 1.0} {most_n 4.0}} {
+# points are {current voltage} pairs in rising current and voltage, at least
+# six, all forward.
+proc model_fit::check_diode_points {points} {
     if {[llength $points] < 6} {
         error "a diode needs six points or more, got [llength $points]"
     }
-    finite $temperature "temperature"
     set last_current 0.0
-    set last_voltage -inf
+    set last_voltage 0.0
     foreach point $points {
         if {[llength $point] != 2} {
             error "diode point '$point' is not current, voltage"
@@ -533,45 +555,220 @@ proc model_fit::diode {points temperature {least_n 1.0} {most_n 4.0}} {
         set last_current $current
         set last_voltage $voltage
     }
-    set thermal [thermal_voltage $temperature]
-    set low  [lindex $points 0 0]
-    set high [lindex $points end 0]
+}
 
-    # grid start, 4 steps a decade
-    set best [list inf]
-    set log_is_top [expr {log($low)}]
-    for {set log_is [expr {log(1e-24)}]} {$log_is <= $log_is_top} {set log_is [expr {$log_is + 0.25 * log(10.0)}]} {
-        for {set log_iwell [expr {log($low) - log(10.0)}]} {$log_iwell <= log($high) + log(10.0)} \
-                {set log_iwell [expr {$log_iwell + 0.25 * log(10.0)}]} {
-            lassign [diode_linear $points $thermal [expr {exp($log_is)}] [expr {exp($log_iwell)}] \
-                $least_n] cost n rs rwell
-            if {$cost < [lindex $best 0]} {
-                set best [list $cost $log_is $n $rs $rwell $log_iwell]
+# ---------------------------------------------------------------- one path
+# For a fixed is the voltage is linear in n and r, so a grid over is, 4 steps
+# a decade, with those two by least squares (r never negative) starts the fit.
+proc model_fit::path_linear {points thermal is least_n} {
+    set best [list inf 0.0 0.0]
+    foreach use_r {1 0} {
+        set sxx 0.0
+        set sxi 0.0
+        set sii 0.0
+        set sxv 0.0
+        set siv 0.0
+        foreach point $points {
+            lassign $point current voltage
+            set x [expr {$thermal * log(1.0 + $current / $is)}]
+            set sxx [expr {$sxx + $x * $x}]
+            set sxi [expr {$sxi + $x * $current}]
+            set sii [expr {$sii + $current * $current}]
+            set sxv [expr {$sxv + $x * $voltage}]
+            set siv [expr {$siv + $current * $voltage}]
+        }
+        if {$use_r} {
+            set determinant [expr {$sxx * $sii - $sxi * $sxi}]
+            if {$determinant <= 0.0} {
+                continue
             }
+            set n [expr {($sxv * $sii - $sxi * $siv) / $determinant}]
+            set r [expr {($sxx * $siv - $sxi * $sxv) / $determinant}]
+        } else {
+            set n [expr {$sxv / $sxx}]
+            set r 0.0
+        }
+        if {$n < $least_n || $r < 0.0} {
+            continue
+        }
+        set cost 0.0
+        foreach point $points {
+            lassign $point current voltage
+            set error [expr {$n * $thermal * log(1.0 + $current / $is) + $current * $r - $voltage}]
+            set cost [expr {$cost + $error * $error}]
+        }
+        if {$cost < [lindex $best 0]} {
+            set best [list $cost $n $r]
+        }
+    }
+    return $best
+}
+
+proc model_fit::path_errors {points thermal values} {
+    lassign $values log_is n r
+    set is [expr {exp($log_is)}]
+    set errors {}
+    foreach point $points {
+        lassign $point current voltage
+        lappend errors [expr {$n * $thermal * log(1.0 + $current / $is) + $current * $r - $voltage}]
+    }
+    return $errors
+}
+
+# {is n r} of one path through the points
+proc model_fit::path_fit {points thermal least_n most_n} {
+    set low  [lindex $points 0 0]
+    set best [list inf]
+    for {set log_is [expr {log(1e-30)}]} {$log_is <= log($low)} \
+            {set log_is [expr {$log_is + 0.25 * log(10.0)}]} {
+        lassign [path_linear $points $thermal [expr {exp($log_is)}] $least_n] cost n r
+        if {$cost < [lindex $best 0]} {
+            set best [list $cost $log_is [expr {min($n, $most_n)}] $r]
         }
     }
     if {[lindex $best 0] == inf} {
         error "no exponential fits the diode points"
     }
+    lassign [least_squares [list model_fit::path_errors $points $thermal] \
+        [lrange $best 1 end] [list -inf $least_n 0.0] [list [expr {log($low)}] $most_n inf]] \
+        log_is n r
+    list [expr {exp($log_is)}] $n $r
+}
 
-    set start [lrange $best 1 end]
-    set lower [list -inf $least_n 0.0 0.0 [expr {log($low) - 3.0 * log(10.0)}]]
-    set upper [list [expr {log($high)}] $most_n inf inf [expr {log($high) + 3.0 * log(10.0)}]]
-    lassign [least_squares [list model_fit::diode_errors $points $temperature] \
-        $start $lower $upper] log_is n rs rwell log_iwell
-    dict create is_a [expr {exp($log_is)}] n $n rs_ohm $rs rwell_ohm $rwell \
-        iwell_a [expr {exp($log_iwell)}]
+# A clamp diode, one path. The emission coefficient is held within least_n
+# to most_n.
+proc model_fit::diode {points temperature {least_n 1.0} {most_n 4.0}} {
+    check_diode_points $points
+    finite $temperature "temperature"
+    lassign [path_fit $points [thermal_voltage $temperature] $least_n $most_n] is n r
+    dict create is_a $is n $n rs_ohm $r
+}
+
+# ---------------------------------------------------------------- three paths
+# In the fit each path is held by the voltage it drops at the reference
+# current, its n and its r, which keeps the saturation current apart from n.
+# The error at a point is the voltage step that would bring the model's
+# current at the point's voltage to the point's current.
+proc model_fit::scr_diode_errors {points thermal reference values} {
+    set paths [scr_diode_paths $values $thermal $reference]
+    set errors {}
+    foreach point $points {
+        lassign $point current voltage
+        lassign [paths_current $voltage $paths $thermal] model slope
+        if {$slope <= 0.0} {
+            lappend errors 1.0
+            continue
+        }
+        lappend errors [expr {log(max($model, 1e-300) / $current) * $model / $slope}]
+    }
+    return $errors
+}
+
+proc model_fit::scr_diode_paths {values thermal reference} {
+    set paths {}
+    foreach {drop n r} $values {
+        lappend paths [list [expr {$reference * exp(-$drop / ($n * $thermal))}] $n $r]
+    }
+    return $paths
+}
+
+proc model_fit::scr_diode_values {paths thermal reference} {
+    set values {}
+    foreach path $paths {
+        lassign $path is n r
+        lappend values [expr {$n * $thermal * log($reference / $is)}] $n $r
+    }
+    return $values
+}
+
+proc model_fit::scr_diode_cost {points thermal reference values} {
+    sum_squares [scr_diode_errors $points $thermal $reference $values]
+}
+
+# An SCR diode, three paths, 1 uA to 100 mA. The bare junction is fitted
+# alone over the top decade, where it carries nearly all, and the well path
+# over the points where the rest is more than half. Both are then fitted
+# together, and a third path is added from two starts, of which the closer
+# fit is kept.
+proc model_fit::scr_diode {points temperature {least_n 1.0} {most_n 4.0}} {
+    check_diode_points $points
+    finite $temperature "temperature"
+    set thermal [thermal_voltage $temperature]
+    set first [lindex $points 0 0]
+    set top_current [lindex $points end 0]
+    set reference [expr {sqrt($first * $top_current)}]
+
+    # bare junction
+    set top {}
+    foreach point $points {
+        if {[lindex $point 0] >= 0.1 * $top_current} {
+            lappend top $point
+        }
+    }
+    if {[llength $top] < 3} {
+        error "the top decade holds [llength $top] diode points"
+    }
+    set bare [path_fit $top $thermal $least_n $most_n]
+
+    # well path
+    set rest {}
+    foreach point $points {
+        lassign $point current voltage
+        set left [expr {$current - [lindex [path_current $voltage {*}$bare $thermal] 0]}]
+        if {$left >= 0.5 * $current} {
+            lappend rest [list $left $voltage]
+        }
+    }
+    if {[llength $rest] < 3} {
+        error "only [llength $rest] diode points lie below the bare junction"
+    }
+    set well [path_fit $rest $thermal $least_n $most_n]
+
+    # both, then the third path
+    set lower [lrepeat 3 0.0 $least_n 0.0]
+    set upper [lrepeat 3 inf $most_n inf]
+    set errors [list model_fit::scr_diode_errors $points $thermal $reference]
+    set values [least_squares $errors [scr_diode_values [list $bare $well] $thermal $reference] \
+        [lrange $lower 0 5] [lrange $upper 0 5] 200]
+    set well_ohm [expr {max([lindex $values 5], 1.0)}]
+    set best {}
+    set best_cost inf
+    foreach {n factor} {2.0 3.0 1.5 0.3} {
+        set is [expr {0.1 * $first / (exp([lindex $points 0 1] / ($n * $thermal)) - 1.0)}]
+        set start [concat $values [scr_diode_values [list [list $is $n [expr {$factor * $well_ohm}]]] \
+            $thermal $reference]]
+        set trial [least_squares $errors $start $lower $upper 200]
+        set cost [scr_diode_cost $points $thermal $reference $trial]
+        if {$cost < $best_cost} {
+            set best $trial
+            set best_cost $cost
+        }
+    }
+    lassign [scr_diode_paths $best $thermal $reference] bare well trigger
+    if {[lindex $well 1] > [lindex $trigger 1]} {
+        lassign [list $trigger $well] well trigger
+    }
+    set result {}
+    foreach path [list $bare $well $trigger] keys {{is_a n rs_ohm} {well_is_a well_n well_ohm}
+            {trigger_is_a trigger_n trigger_ohm}} {
+        foreach key $keys value $path {
+            dict set result $key $value
+        }
+    }
+    return $result
 }
 
 # Largest |model - v| over the points, and the current where it is.
 proc model_fit::diode_residual {points parameters temperature} {
+    set paths [diode_paths $parameters]
+    set thermal [thermal_voltage $temperature]
     set largest -1.0
     set where {}
     foreach point $points {
         lassign $point current voltage
         finite $current "a diode current"
         finite $voltage "a diode voltage"
-        set error [expr {abs([diode_voltage $current $parameters $temperature] - $voltage)}]
+        set error [expr {abs([paths_voltage $current $paths $thermal] - $voltage)}]
         if {$error > $largest} {
             set largest $error
             set where $current

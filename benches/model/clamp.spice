@@ -17,11 +17,15 @@ xcore    pad out out vbp vdd 0  input_core
 xbias    ibias vbp vdd 0        bias_mirror
 
 * ---------------------------------------------------------------- SCR diodes
-* lone devices with their rails at ground
+* scr_down alone with its rail at ground. scr_up sits on VDD with its guard
+* driven by supply_sense, as in the powered chip: the n-well shunt then
+* bypasses the 500 ohm well resistor, which moves the curve by 16 mV at 40 uA
+* (tt) against a bare scr_up with VDD at ground.
 idown    down   0      0
 xdown    down   0      scr_down
 iup      0      up     0
-xup      0      up 0 0 0 scr_up
+xup      vdd    up 0 settled_b unsettled  scr_up
+xsense   vdd    0  settled settled_b unsettled  supply_sense
 
 .control
 * 5 points a decade
@@ -54,7 +58,7 @@ while index <= 5 * decades
   alter iup dc = $&level
   op
   let vss_v = -v(down)
-  let vdd_v = v(up)
+  let vdd_v = v(up) - v(vdd)
   echo "scr_point $&level $&vss_v $&vdd_v" >> clamp_points.txt
   let index = index + 1
 end
