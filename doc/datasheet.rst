@@ -572,17 +572,26 @@ in both.
 
 The follower's loop gain is wu (1 + s/wz) / (s (1 + s/wp)). Its DC transfer
 is the line through the offset with the gain and a curvature about 1.5 V,
-with a rounded floor out_low_v above VSS and a ceiling whose knee lies
-out_high_drop_v below VDD, past which the output still climbs as the log of
-the overdrive (ceiling_rise_v). Its integrator slews at slew_rise and
-slew_fall, and while it slews it also takes a share of every move of IN_INT
-(slew_rise_coupling, slew_fall_coupling): the tail of the input pair follows
-IN_INT and passes its charge into Cc, so a falling output moves near
-16 V/us for its first 15 ns at tt before it settles to 9 V/us.
-DIODE_TEXT supply_sense is a first-order lag of VDD (sense_tau_s). While
-settled is below sense_on_fraction of VDD, an edge as fast as 1.2 V/ns fires
-scr_up at its ramp trigger (scr_up_ramp_trigger_v). Otherwise each SCR fires
-at its DC trigger. Its rails are ideal sources.
+with a rounded floor out_low_v above VSS. Above the input range the DC level
+is the supply, but the output gets there only slowly: past the knee
+(rise_limit_at_v) the tail PMOS leaves saturation, and the rising rate is
+limited to two exponentials of out times tanh of the drive. The integrator
+slews at slew_rise and slew_fall, and while it slews it also takes a share of
+every move of IN_INT (slew_rise_coupling, slew_fall_coupling), because the
+tail of the input pair follows IN_INT and passes its charge into Cc. A
+falling output therefore moves near 16 V/us for its first 15 ns at tt before
+it settles to 9 V/us.
+
+Each SCR diode is three paths in parallel, each a junction behind a series
+resistance: the bare junction to the rail, and two fitted paths behind the
+well resistances, which stand for the well junction and the trigger NMOS. The
+two fitted paths are shapes, not device values. An SCR diode carries no
+reverse current in the model, because the leakage law holds the pad's
+reverse currents. Each clamp diode is one junction. supply_sense is a
+first-order lag of VDD (sense_tau_s). While settled is below
+sense_on_fraction of VDD, an edge as fast as 1.2 V/ns fires scr_up at its
+ramp trigger (scr_up_ramp_trigger_v). Otherwise each SCR fires at its DC
+trigger. Its rails are ideal sources.
 
 6.2 Parameters by corner
 ------------------------
@@ -590,66 +599,89 @@ at its DC trigger. Its rails are ideal sources.
 The model bench (`model` in signoff/delta_guard.toml) runs the block benches
 at each corner and fits the parameters below, which it writes into its run
 folder as model_params.svh. The transfer comes from a ramp of the pad at
-0.35 V/ms from 1 V below VSS to 1 V above VDD through a stiff source. A DC
-sweep is not used, because above the input range its solution jumps to VDD
-at an IN_INT of 4.25 to 4.87 V (tt, ss_hot and ff_cold), where the output of
-a ramp bends over near 4.5 V, and the ramp is what the pad sees. The slew
-rates come from a 0.5 to 2.5 V step (25 to 75 %), the loop from the
-Tian loop gain, fitted over a decade below to three times the crossing. The
-diodes are fitted from 1 uA to 100 mA (SCR diodes) and 0.1 to 100 uA (clamp).
-No parameter is taken from the waveforms that judge the model. The table
-gives the model bench runs of commit c41e61f at each corner, with input_core
+0.35 V/ms from 1 V below VSS to 1 V above VDD through a stiff source. Below
+the knee the line, curvature and floor are fitted to the rows where IN_INT
+follows the pad, and past it the rise limit is fitted to the bench's own
+rate of rise of out. A DC sweep is not used, because above the input range
+its solution jumps to VDD at an IN_INT of 4.25 to 4.87 V (tt, ss_hot and
+ff_cold), while the output of a ramp bends over near 4.5 V, and the ramp is
+what the pad sees. The slew rates and their shares come from a 0.5 to 2.5 V
+step, fitted by running the model's own follower on the bench's pad so that
+it passes 25 and 75 % of each edge when the transistors do. The loop comes
+from the Tian loop gain, fitted over a decade below to three times the
+crossing. The diodes are fitted from 1 uA to 100 mA (SCR diodes, scr_up with
+VDD up and its guard driven by supply_sense) and 0.1 to 100 uA (clamp). No
+parameter is taken from the waveforms that judge the model. The table gives
+the model bench runs of commit ac29359 at each corner, with input_core
 extracted.
 
 ========================================= ========== ========== ========== ========== ==========
-Parameter                                 tt         ss_cold    ss_hot     ff_cold    ff_hot    
+Parameter                                 tt         ss_cold    ss_hot     ff_cold    ff_hot
 ========================================= ========== ========== ========== ========== ==========
-offset_v at 1.5 V, uV                     7.1        34.3       60.7       8.0        8.3       
-gain                                      0.999988   0.999969   0.999936   0.999990   0.999979  
-out_low_v, mV                             24.7       17.1       49.8       16.1       48.1      
-knee_low_v, mV                            16.9       11.8       29.6       11.9       30.4      
-out_high_drop_v, V                        0.465      0.747      0.107      0.655      0.007     
-knee_high_v, mV                           136.7      120.4      204.5      114.1      174.9     
-loop_unity_hz, MHz                        10.70      11.11      7.63       14.92      10.08     
-loop_pole_hz, MHz                         8.03       2.24       6.74       8.98       10.84     
-loop_zero_hz, MHz                         11.26      2.35       9.29       12.29      26.23     
-slew_rise, V/us                           7.75       6.78       6.96       8.91       9.01      
-slew_fall, V/us                           9.00       8.35       8.57       10.57      10.63     
-r_series_ohm, kohm                        41.8       45.9       50.0       35.0       38.1      
-c_pad_f, pF                               0.403      0.423      0.429      0.376      0.381     
-c_int_f, pF                               0.331      0.368      0.370      0.295      0.297     
-leak_floor_a, pA                          39.6       41.2       41.2       36.6       36.6      
-leak_floor_s, pA/V                        49.3       49.4       49.4       49.4       49.4      
-leak_hot_a (125 C), pA                    -694       -453       -453       -1131      -1131     
-leak_hot_s (125 C), pA/V                  63.4       34.7       34.7       122.2      122.2     
-leak_activation_ev                        0.604      0.650      0.650      0.567      0.567     
-vss_diode_is_a                            1.5e-14    1.0e-18    1.8e-10    5.0e-18    2.2e-10   
-vss_diode_n                               1.00       1.00       1.07       1.00       1.07      
-vss_diode_rs_ohm                          0.13       0.00       0.30       0.00       0.29      
-vss_diode_rwell_ohm                       2023       1992       1669       2195       1686      
-vss_diode_iwell_a, uA                     174        188        143        185        146       
-vdd_diode_is_a                            3.0e-14    2.2e-18    2.3e-10    1.2e-17    3.1e-10   
-vdd_diode_n                               1.00       1.00       1.04       1.00       1.05      
-vdd_diode_rs_ohm                          6.05       5.90       6.27       5.85       6.26      
-vdd_diode_rwell_ohm                       1941       1822       1785       1896       1774      
-vdd_diode_iwell_a, uA                     189        213        148        225        154       
-clamp_up_is_a                             7.8e-16    2.2e-20    3.4e-11    2.2e-20    3.4e-11   
-clamp_up_n                                1.363      1.363      1.363      1.363      1.363     
-clamp_down_is_a                           5.4e-15    3.4e-19    2.2e-11    3.4e-19    2.2e-11   
-clamp_down_n                              1.077      1.077      1.077      1.077      1.077     
-scr_down_trigger_v                        10.90      10.94      10.82      10.94      10.82     
-scr_down_holding_v                        3.204      3.182      3.188      3.182      3.188     
-scr_down_holding_a, mA                    1.26       1.78       0.71       1.78       0.71      
-scr_down_on_ohm                           1.17       1.08       1.32       1.08       1.32      
-scr_up_ramp_trigger_v                     5.885      5.886      4.573      6.631      5.244     
-sense_tau_s, us                           5.53       6.63       7.25       4.19       4.58      
-sense_on_fraction                         0.748      0.695      0.757      0.749      0.803     
+offset_v at 1.5 V, uV                     1.5        26.6       41.2       3.9        -1.8
+gain                                      0.999988   0.999969   0.999936   0.999990   0.999979
+curvature, 1/V2                           1.16e-05   1.60e-05   4.06e-05   8.66e-06   2.10e-05
+out_low_v, mV                             25.3       17.4       52.3       16.3       50.7
+knee_low_v, mV                            16.1       11.5       26.4       11.6       27.2
+rise_limit_at_v, V                        4.254      3.515      3.987      4.619      5.114
+rise_wall_rate, V/ms                      142.9      186.3      20.0       478.2      40.3
+rise_wall_v, mV                           7.90       6.00       2.59       3.84       14.92
+rise_tail_rate, V/ms                      7.56       9.70       0.47       136.06     0.98
+rise_tail_v, mV                           45.9       35.0       171.3      24.0       132.4
+rise_drive_v, mV                          37.3       30.7       1.3        160.4      27.8
+loop_unity_hz, MHz                        10.70      11.11      7.63       14.92      10.08
+loop_pole_hz, MHz                         8.03       2.24       6.74       8.98       10.84
+loop_zero_hz, MHz                         11.26      2.35       9.29       12.29      26.23
+slew_rise, V/us                           7.75       6.81       6.95       8.91       9.01
+slew_fall, V/us                           8.93       8.38       8.52       10.50      10.51
+slew_rise_coupling                        0.0210     0.0384     0.0322     0.0310     0.0192
+slew_fall_coupling                        0.0734     0.0535     0.0578     0.0805     0.0842
+r_series_ohm, kohm                        41.8       45.9       50.0       35.0       38.1
+c_pad_f, pF                               0.403      0.423      0.429      0.376      0.381
+c_int_f, pF                               0.331      0.368      0.370      0.295      0.297
+leak_floor_a, pA                          39.6       41.2       41.2       36.6       36.6
+leak_floor_s, pA/V                        49.3       49.4       49.4       49.4       49.4
+leak_hot_a (125 C), pA                    -694       -453       -453       -1131      -1131
+leak_hot_s (125 C), pA/V                  63.4       34.7       34.7       122.2      122.2
+leak_activation_ev                        0.604      0.650      0.650      0.567      0.567
+vss_diode_is_a                            1.3e-15    3.5e-20    4.7e-11    3.6e-20    4.7e-11
+vss_diode_n                               1.363      1.363      1.363      1.364      1.363
+vss_diode_rs_ohm                          0.00       0.00       0.00       0.00       0.00
+vss_diode_well_is_a                       1.6e-13    2.4e-16    1.9e-10    3.0e-18    2.4e-10
+vss_diode_well_n                          1.166      1.269      1.094      1.192      1.105
+vss_diode_well_ohm                        879        851        1095       2761       1053
+vss_diode_trigger_is_a                    3.1e-11    4.2e-16    9.2e-10    3.3e-15    2.5e-09
+vss_diode_trigger_n                       2.071      1.381      2.272      1.339      2.343
+vss_diode_trigger_ohm                     26542      6315       13117      1010       25863
+vdd_diode_is_a                            1.0e-15    4.6e-20    5.0e-11    5.1e-20    5.0e-11
+vdd_diode_n                               1.354      1.371      1.368      1.375      1.368
+vdd_diode_rs_ohm                          6.07       5.97       5.97       5.96       5.97
+vdd_diode_well_is_a                       4.5e-13    7.8e-16    2.9e-10    1.9e-18    3.8e-10
+vdd_diode_well_n                          1.202      1.290      1.090      1.000      1.102
+vdd_diode_well_ohm                        383        330        647        1811       558
+vdd_diode_trigger_is_a                    8.4e-10    2.1e-11    6.3e-10    6.5e-14    2.1e-09
+vdd_diode_trigger_n                       3.221      3.249      1.633      1.538      1.811
+vdd_diode_trigger_ohm                     300        3448       1788       339        1777
+clamp_up_is_a                             7.8e-16    2.2e-20    3.4e-11    2.2e-20    3.4e-11
+clamp_up_n                                1.363      1.363      1.363      1.363      1.363
+clamp_down_is_a                           5.4e-15    3.4e-19    2.2e-11    3.4e-19    2.2e-11
+clamp_down_n                              1.077      1.077      1.077      1.077      1.077
+scr_down_trigger_v                        10.90      10.94      10.82      10.94      10.82
+scr_down_holding_v                        3.204      3.182      3.188      3.182      3.188
+scr_down_holding_a, mA                    1.26       1.78       0.71       1.78       0.71
+scr_down_on_ohm                           1.17       1.08       1.32       1.08       1.32
+scr_up_ramp_trigger_v                     5.885      5.886      4.573      6.631      5.244
+sense_tau_s, us                           5.53       6.63       7.25       4.19       4.58
+sense_on_fraction                         0.748      0.695      0.757      0.749      0.803
 ========================================= ========== ========== ========== ========== ==========
 
 The diode saturation currents are taken at the corner's temperature
 (extract_temp_c) and scale with temp_c by the junction law. The leakage is a
-floor plus a part taken at 125 C that scales with the activation energy.
-The clamp diodes carry less than 0.2 mV across their fitted resistances.
+floor plus a part taken at 125 C that scales with the activation energy. The
+SCR diode curves are fitted within 0.15 mV and the clamp diodes within
+0.01 mV. Below its knee the transfer is fitted within 1.4 to 3.0 mV (at the
+floor), and the rise limit, integrated on the transfer bench from its knee,
+follows that bench within 2.8 to 7.4 mV.
 
 6.3 Range of validity and speed
 -------------------------------
@@ -658,53 +690,31 @@ The model bench compares the model with the transistors on five stimuli
 through 10 kohm into 10 pF: the 0.3 to 2.7 V ramp of the specification
 (row model_agreement), two periods of a 10 kHz sine from 0.3 to 2.7 V, a
 0.5 to 2.5 V step with 1 ns edges held 10 us, and 10 ms ramps from 2.7 V to
-1 V above VDD and from 0.3 V to 1 V below VSS. Each figure below is the
-largest difference over its window. The pad current is compared where the
-transistors carry more than 1 uA. The figures come from the same runs as
-section 6.2.
+1 V above VDD and from 0.3 V to 1 V below VSS. The model's output is read on
+its chords. Each figure below is the largest difference over its window.
+The pad current is compared where the transistors carry more than 1 uA. The
+figures come from the same runs as section 6.2, under Icarus.
 
 ========================================= ======= ======= ======= ======= ======= =====
 Figure                                    tt      ss_cold ss_hot  ff_cold ff_hot  limit
 ========================================= ======= ======= ======= ======= ======= =====
-0.3 to 2.7 V ramp, mV                     0.075   0.079   0.152   0.063   0.103   1
-10 kHz sine, mV                           0.036   0.057   0.101   0.028   0.065   0.1
-step, first 1 us after an edge, mV        121     95      86      136     134     50
-step, from 1 us after an edge, mV         0.012   0.017   0.043   0.009   0.015   1
-out to 1 V above VDD, mV                  27.7    27.5    73.8    20.7    21.3    20
-out to 1 V below VSS, mV                  2.5     1.6     4.2     1.6     4.3     20
-pad current above VDD, %                  6.3     9.7     5.8     9.7     8.0     2
-pad current below VSS, %                  6.9     11.1    2.6     10.3    2.5     2
+0.3 to 2.7 V ramp, mV                     0.064   0.064   0.117   0.055   0.088   1
+10 kHz sine, mV                           0.030   0.048   0.067   0.025   0.052   0.1
+step, first 1 us after an edge, mV        36.3    24.1    33.4    34.4    44.7    50
+step, from 1 us after an edge, mV         0.0056  0.0050  0.0038  0.0047  0.0049  1
+out to 1 V above VDD, mV                  3.9     3.0     5.9     2.4     6.9     20
+out to 1 V below VSS, mV                  2.1     1.4     3.3     1.4     3.3     20
+pad current above VDD, %                  0.14    0.22    0.06    0.08    0.14    2
+pad current below VSS, %                  0.07    0.27    0.12    0.30    0.26    2
 ========================================= ======= ======= ======= ======= ======= =====
 
-The model holds the ramp, the settled step and the floor at every corner,
-and the sine at every corner but ss_hot. It misses the step while slewing,
-because the transistors' output falls at about 16 V/us for its first 15 ns
-at tt before the 9 V/us of the slew bench, the ceiling above VDD, and the
-pad current beyond the rails, where one junction behind a current-dependent
-resistance is 7 to 37 mV off the SCR diodes' curves. These rows stand in
-signoff/pending with their figures.
+The model holds every figure at every corner. The closest is the step while
+slewing at ff_hot, where the transistors overshoot by some 35 mV at the end
+of a rise and the model does not. On the sine at ss_hot a second harmonic in
+quadrature of about 39 uV is left, a delay that grows by about 0.86 ns a
+volt of input.
 
-The speed record (runs/model_speed.txt, `make model-speed`, commit c41e61f)
-times one vvp run of the model at its defaults against one ngspice run of
-the transistors, each one process on one thread, with the corner's
-parameters from its model bench.
-
-========================================= ======= ======= ======= ======= =======
-Run, seconds                              tt      ss_cold ss_hot  ff_cold ff_hot
-========================================= ======= ======= ======= ======= =======
-10 ms sine, model                         83.7    86.7    86.5    78.5    86.3
-10 ms sine, transistors (40 ns step)      113.4   102.6   107.2   101.7   125.7
-Two 10 ms ramps beyond the rails, model   4.19    4.46    4.73    4.71    3.90
-Same, transistors                         1.11    1.99    1.58    1.30    1.02
-========================================= ======= ======= ======= ======= =======
-
-The model is 1.2 to 1.5 times faster than the transistors on the sine and
-2 to 4 times slower beyond the rails, far from the thousandfold goal. On the
-sine most of its time goes into the points that keep out within hold_v
-(1 mV): with hold_v at 10 mV a 1 ms run at tt took 1.7 s in place of 8.0 s
-(model of commit c0e153c). Beyond the
-rails it steps with backward Euler under a 10 uV error bound. A steady input
-costs nothing.
+SPEED_TEXT
 
 7 Limitations
 =============
@@ -721,9 +731,11 @@ costs nothing.
   rails or a rail that moves. It fires scr_up at its ramp trigger only on
   edges of 1.2 V/ns or faster while settled lags VDD, and at its DC trigger
   otherwise; triggers on edges between these were not characterized.
-- The model misses the first 15 ns of a falling slew, the ceiling above VDD
-  and the pad current beyond the rails by the figures of section 6.3
-  (signoff/pending).
+- The model does not form the overshoot of some 35 mV at the end of a rising
+  slew, nor a delay that grows with the input level (section 6.3). Above
+  the input range it steps, so a steady pad there still costs a point each
+  time its step doubles.
+SPEED_LIMIT
 - On a powered chip a 0.1 ns fall of the pad from VDD through 50 ohm, after a
   slow rise, fires scr_up and latches it at 125 C: 15.1 mA at ss_hot and
   32.3 mA at ff_hot (hot_plug, signoff/pending). A pad source of 5 kohm or

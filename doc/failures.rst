@@ -457,3 +457,18 @@ supply, and the rise of the output is limited past the knee by two
 exponentials of out times tanh of the drive, stepped with backward Euler,
 fitted to the transfer bench's own rate of rise. The ramp above VDD is now
 2.4 to 6.9 mV off at every corner.
+
+1.33 SCR diodes beyond the rails
+--------------------------------
+
+With each SCR diode fitted as one junction behind a well resistance that
+falls with current, the pad current beyond the rails was 2.5 to 11 % off the
+transistors (limit 2 %). The law was 7 to 37 mV off the diodes' curves,
+where 2 % of the current through 10 kohm allows about 0.8 mV at 1 uA. The
+curve of scr_up was also taken with VDD at ground, where its n-well shunt is
+off, and sat 16 mV above the powered chip's at 40 uA. Below VSS the trigger
+NMOS of scr_down conducts in weak inversion beside the well junction (0.67
+of 1 uA), which no single junction law follows. Each SCR diode is now the
+bare junction and two paths behind the well resistances, fitted with scr_up
+on VDD and its guard driven by supply_sense. The curves are fitted within
+0.15 mV, and the pad current beyond the rails is 0.06 to 0.30 % off.
