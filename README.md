@@ -63,8 +63,8 @@ worst of the five corners: tt (5.0 V, 27 C), ss_cold (4.5 V, -40 C), ss_hot
 (4.5 V, 125 C), ff_cold (5.5 V, -40 C) and ff_hot (5.5 V, 125 C), with res
 and cap high at ss and low at ff. The table gives every row of the
 specification. The real-number model has since been replaced by an
-event-driven one, whose row reads 0.152 mV at ss_hot; its figures by corner
-are in section 6.3 of the datasheet.
+event-driven one, whose row reads 0.117 mV at ss_hot in the model bench runs
+of commit ac29359; its figures by corner are in section 6.3 of the datasheet.
 
 | Figure | Limit | Worst | At |
 |---|---|---|---|
