@@ -939,10 +939,13 @@ module delta_guard #(
     endtask
 
     // ------------------------------------------------------------ scheduling
-    // Inputs are taken at every change. Each point arms one wake for the next
-    // point that the state needs, and a later point voids it: a voided wake
-    // finds the count moved on and ends.
-    int unsigned point_count = 0;
+    // Inputs are taken at every change. Each point arms one wake at wake_ns
+    // for the next point that the state needs, and a later point moves
+    // wake_ns, so that an earlier wake finds itself early and ends. The wake
+    // keeps no state of its own, because a process forked from an automatic
+    // task does not see a copy of the task's variables under Icarus.
+    localparam real never_ns = 1e30;
+    real wake_ns = never_ns;
 
     // The time is read into a variable first, because $realtime times a
     // constant comes out in whole time units under Verilator 5.046.
@@ -974,20 +977,23 @@ module delta_guard #(
         end
         next_point(h);
         show(h);
-        point_count++;
         if (h > 0.0)
-            arm(1e12 * (state_time + h - seconds_now()), point_count);
+            arm(1e12 * (state_time + h - now));
+        else
+            wake_ns = never_ns;
     endtask
 
-    // Delays are rounded up to whole picoseconds here, because a simulator
-    // may truncate a fraction of the precision to a zero delay.
-    task automatic arm(input real delay_ps, input int unsigned ticket);
-        real wait_ns;
-        wait_ns = 1e-3 * larger($ceil(delay_ps - 1e-3), 1.0);
+    // Wakes fall on whole picoseconds, rounded up, and the delay carries half
+    // a picosecond more, because a simulator may truncate a fraction of the
+    // precision.
+    task automatic arm(input real delay_ps);
+        real now_ns;
+        now_ns  = $realtime;
+        wake_ns = now_ns + 1e-3 * larger($ceil(delay_ps - 1e-3), 1.0);
         fork
             begin
-                #(wait_ns);
-                if (ticket == point_count)
+                #(wake_ns - $realtime + 0.5e-3);
+                if ($realtime >= wake_ns - 0.5e-3)
                     take_point(1'b0);
             end
         join_none

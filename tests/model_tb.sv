@@ -358,8 +358,25 @@ module model_tb;
             + 1.0 / (2.0 * pi * unity_hz));
         expected = source + 2e-3 - 2e-3 * (source - 1.5) - 0.998 * lag;
         check("ramp lag", read_out(), expected, 0.02 * lag);
+
+        // At half the slope the ramp ends twice as far on, and the wake that
+        // the first ramp had armed for its end, some 350 us on, takes no point.
         t_pad = source;
+        t_slope = 0.5 * slope;
+        t_start = $realtime;
+        #20000;
+        counted = t_points;
+        #500000;
+        check("points of a slower ramp", t_points - counted, 0, 0);
+        t_second = $realtime;
+        t_pad = t_pad + 0.5 * slope * (t_second - t_start) * 1e-9;
         t_slope = 0.0;
+
+        // and the stop voids the wake of the slower ramp
+        #20000;
+        counted = t_points;
+        #1000000;
+        check("points after a ramp stops", t_points - counted, 0, 0);
 
         // rounded floor and ceiling past each end
         #20000;
