@@ -612,7 +612,7 @@ from the Tian loop gain, fitted over a decade below to three times the
 crossing. The diodes are fitted from 1 uA to 100 mA (SCR diodes, scr_up with
 VDD up and its guard driven by supply_sense) and 0.1 to 100 uA (clamp). No
 parameter is taken from the waveforms that judge the model. The table gives
-the model bench runs of commit ac29359 at each corner, with input_core
+the model bench runs of commit 51b34bf at each corner, with input_core
 extracted.
 
 ========================================= ========== ========== ========== ========== ==========
@@ -699,9 +699,9 @@ figures come from the same runs as section 6.2, under Icarus.
 Figure                                    tt      ss_cold ss_hot  ff_cold ff_hot  limit
 ========================================= ======= ======= ======= ======= ======= =====
 0.3 to 2.7 V ramp, mV                     0.064   0.064   0.117   0.055   0.088   1
-10 kHz sine, mV                           0.030   0.048   0.067   0.025   0.052   0.1
+10 kHz sine, mV                           0.030   0.048   0.066   0.025   0.049   0.1
 step, first 1 us after an edge, mV        36.3    24.1    33.4    34.4    44.7    50
-step, from 1 us after an edge, mV         0.0056  0.0050  0.0038  0.0047  0.0049  1
+step, from 1 us after an edge, mV         0.0056  0.0055  0.0039  0.0047  0.0045  1
 out to 1 V above VDD, mV                  3.9     3.0     5.9     2.4     6.9     20
 out to 1 V below VSS, mV                  2.1     1.4     3.3     1.4     3.3     20
 pad current above VDD, %                  0.14    0.22    0.06    0.08    0.14    2

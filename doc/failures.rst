@@ -414,9 +414,16 @@ hung at time zero, then lost the slope of a ramp. The causes were these:
 - An always block whose only statement stores $realtime is never run, which
   broke the testbench's chord reader. Each such block also counts points.
 
-The wake is one process a point (fork and join_none), which a later point
-voids through a counter, in place of a timer that a fork, a delay and
-disable stopped. model_tb runs in both simulators in `make model-check`.
+The wake is one process a point (fork and join_none), in place of a timer
+that a fork, a delay and disable stopped. It first carried the count of its
+point as a ticket, which a later point voided. Under Icarus a process forked
+from an automatic task sees that task's latest call, not its own, so every
+voided wake found the latest ticket and took a point: the 10 kHz sine took
+8376 points in two periods under Icarus against 1927 under Verilator, and
+the 10 ms run did not end in 20 minutes. A wake now keeps nothing of its own
+and ends unless the time is that of the last point's wake. model_tb runs in
+both simulators in `make model-check` and counts the points of a ramp whose
+slope halves, which the ticket failed.
 
 1.31 Slewing follower, charge of the input pair's tail
 ------------------------------------------------------

@@ -64,7 +64,7 @@ worst of the five corners: tt (5.0 V, 27 C), ss_cold (4.5 V, -40 C), ss_hot
 and cap high at ss and low at ff. The table gives every row of the
 specification. The real-number model has since been replaced by an
 event-driven one, whose row reads 0.117 mV at ss_hot in the model bench runs
-of commit ac29359; its figures by corner are in section 6.3 of the datasheet.
+of commit 51b34bf; its figures by corner are in section 6.3 of the datasheet.
 
 | Figure | Limit | Worst | At |
 |---|---|---|---|
