@@ -567,7 +567,7 @@ tt figures of section 6.2 as defaults.
 
 The model runs under Icarus Verilog (iverilog -g2012) and as a Verilator
 binary (verilator --binary --timing), which runs the sine of section 6.3
-some 50 times faster. `make model-check` runs the testbench tests/model_tb.sv
+60 to 130 times faster than Icarus. `make model-check` runs the testbench tests/model_tb.sv
 in both.
 
 The follower's loop gain is wu (1 + s/wz) / (s (1 + s/wp)). Its DC transfer
@@ -714,7 +714,31 @@ of a rise and the model does not. On the sine at ss_hot a second harmonic in
 quadrature of about 39 uV is left, a delay that grows by about 0.86 ns a
 volt of input.
 
-SPEED_TEXT
+The speed record (runs/model_speed.txt, `make model-speed`, commit df788cc)
+times the model at its defaults against ngspice on the transistors at the
+40 ns step of the sine bench, each one process on one thread, with the
+corner's parameters from its model bench. The Verilator binary's build
+(17 to 22 s a corner) is not in its time.
+
+========================================= ======= ======= ======= ======= =======
+Run, seconds                              tt      ss_cold ss_hot  ff_cold ff_hot
+========================================= ======= ======= ======= ======= =======
+10 ms sine, transistors                   98.5    85.3    104.1   88.7    92.5
+10 ms sine, model under Icarus            56.2    57.3    50.9    53.2    56.2
+10 ms sine, model under Verilator         0.92    0.44    0.53    0.46    0.51
+Two 10 ms ramps beyond the rails, trans.  1.16    1.12    1.27    1.19    1.07
+Same, model under Icarus                  0.67    0.68    0.85    0.74    0.69
+Same, model under Verilator               0.011   0.011   0.017   0.015   0.016
+========================================= ======= ======= ======= ======= =======
+
+Under Verilator the model runs the sine 107 to 197 times faster than the
+transistors (107 at tt, 180 to 197 at the other corners), short of the
+thousandfold goal, and the ramps beyond the rails 68 to 109 times faster.
+Under Icarus it is 1.5 to 2 times faster on both. Over the 10 ms of the sine
+the Verilator run stays within 0.025 to 0.066 mV of the transistors. Most of
+its 80000 to 119000 points are the source's own chords, 800 a period, each
+of which starts a new segment, and most of its time goes into the
+exponential and trigonometric functions of each segment.
 
 7 Limitations
 =============
@@ -735,7 +759,8 @@ SPEED_TEXT
   slew, nor a delay that grows with the input level (section 6.3). Above
   the input range it steps, so a steady pad there still costs a point each
   time its step doubles.
-SPEED_LIMIT
+- Under Verilator the model runs a 10 kHz sine 107 to 197 times faster than
+  the transistors, not the thousandfold of its goal (section 6.3).
 - On a powered chip a 0.1 ns fall of the pad from VDD through 50 ohm, after a
   slow rise, fires scr_up and latches it at 125 C: 15.1 mA at ss_hot and
   32.3 mA at ff_hot (hot_plug, signoff/pending). A pad source of 5 kohm or
