@@ -566,9 +566,9 @@ that its chord is known. Every parameter is one physical quantity, with the
 tt figures of section 6.2 as defaults.
 
 The model runs under Icarus Verilog (iverilog -g2012) and as a Verilator
-binary (verilator --binary --timing), which runs the sine of section 6.3
-60 to 130 times faster than Icarus. `make model-check` runs the testbench tests/model_tb.sv
-in both.
+binary (verilator --binary --timing), which runs the sine of section 6.3 60
+to 130 times faster than Icarus. `make model-check` runs the testbench
+tests/model_tb.sv in both.
 
 The follower's loop gain is wu (1 + s/wz) / (s (1 + s/wp)). Its DC transfer
 is the line through the offset with the gain and a curvature about 1.5 V,
