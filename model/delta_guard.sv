@@ -873,7 +873,7 @@ module delta_guard #(
             h = 0.5 * h;
         end
         step_s = h;
-        holds_after(h, holds);
+        holds = segment_holds(p1, n1, o1);
         if (holds)
             step = h;
         else
