@@ -13,10 +13,15 @@ from the pnpn core of each SCR, which is a Verilog-A compact model.
 ## 1 Block diagram
 
 ```
-                 VDD ─────────┬───────────────┬──────────────┐
-                              │               │              │
-                          ┌───┴───┐        D_up (kit)    ┌───┴──────┐
-                          │scr_up │           │          │ follower │
+         VDD ───────┬─────────┬───────────────┬──────────────┐
+                    │         │               │              │
+            ┌───────┴───────┐ │               │              │
+            │ supply_sense  │ │               │              │
+            └───────┬───────┘ │               │              │
+          settled_b │         │               │              │
+          unsettled │         │               │              │
+                    │     ┌───┴───┐        D_up (kit)    ┌───┴──────┐
+                    └─────┤scr_up │           │          │ follower │
    PAD ──┬────────────────┤ A→K   │   R_ser   │          │  +  out ├──┬── OUT ── 10 pF (ADC)
          │                └───────┘──/\/\/──── IN_INT ───┤  -       │  │
          │                          (res_high_po)  │  C_f  └──┬──┬────┘  │
@@ -34,7 +39,8 @@ The blocks are placed in the files below.
 |---|---|---|
 | delta_guard | ip/delta_guard.spice | pad out vdd vss ibias |
 | scr_down | ip/scr_down.spice | pad vss |
-| scr_up | ip/scr_up.spice | vdd pad vss |
+| scr_up | ip/scr_up.spice | vdd pad vss settled_b unsettled |
+| supply_sense | ip/supply_sense.spice | vdd vss settled settled_b unsettled |
 | input_core | ip/input_core.spice, ip/follower.spice | pad out fb vbp vdd vss (fb must be tied to out) |
 | bias_mirror | ip/bias_mirror.spice | ibias vbp vdd vss |
 | SCR core | va/scr.va (Verilog-A, compiled by OpenVAF) | anode, n-well, p-base, cathode |
