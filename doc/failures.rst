@@ -419,11 +419,11 @@ that a fork, a delay and disable stopped. It first carried the count of its
 point as a ticket, which a later point voided. Under Icarus a process forked
 from an automatic task sees that task's latest call, not its own, so every
 voided wake found the latest ticket and took a point: the 10 kHz sine took
-8376 points in two periods under Icarus against 1927 under Verilator, and
-the 10 ms run did not end in 20 minutes. A wake now keeps nothing of its own
-and ends unless the time is that of the last point's wake. model_tb runs in
-both simulators in `make model-check` and counts the points of a ramp whose
-slope halves, which the ticket failed.
+8376 points in two periods under Icarus against 1973 under Verilator, and
+the 10 ms run had reached only 4.4 ms after 18 minutes. A wake now keeps
+nothing of its own and ends unless the time is that of the last point's
+wake. model_tb runs in both simulators in `make model-check` and counts the
+points of a ramp whose slope halves, which the ticket failed.
 
 1.31 Slewing follower, charge of the input pair's tail
 ------------------------------------------------------
@@ -449,7 +449,7 @@ harmonics of 10 kHz, the difference was mostly a second harmonic of
 -47.5 uV in phase with the sine, the DC curvature of the follower (4.1e-5 /V2
 at ss_hot), which a straight transfer cannot hold. A curvature about 1.5 V,
 fitted by a parabola over 0.3 to 2.7 V on the transfer bench, brings the row
-to 0.067 mV at ss_hot. A second harmonic in quadrature of 39 uV is left, a
+to 0.066 mV at ss_hot. A second harmonic in quadrature of 39 uV is left, a
 delay that grows by about 0.86 ns a volt.
 
 Above the input range a rounded ceiling, and then a ceiling that climbs as
