@@ -132,7 +132,7 @@ Figure                           tt      ss_cold ss_hot  ff_cold ff_hot  Schemat
 ================================ ======= ======= ======= ======= ======= =========== ===============
 Ramp error, mV (1)               0.079   0.111   0.253   0.058   0.115   0.254       at most 5
 THD at 10 kHz, dB (2)            -97.6   -91.5   -86.3   -100.7  -92.7   -86.3       at most -70
-Pad capacitance at 1.5 V, pF (5)                 0.796                               at most 1.2
+Pad capacitance at 1.5 V, pF (5) 0.732   0.787   0.796   0.671   0.677               at most 1.2
 Pad leakage at 125 C, nA (3)     1.36    0.93    0.93    2.17    2.17    2.17        at most 20
 Unity-gain bandwidth, MHz        9.44    10.72   6.86    12.94   8.54    7.09        at least 5
 Phase margin, deg                80.3    92.3    81.1    80.6    71.1    71.3        at least 60
@@ -146,12 +146,13 @@ through 10 kohm. The specification's stretch goal of -80 dB is met as well.
 125 C, at the corner's process and supply. (4) The time constant of R_ser and
 the IN_INT capacitance, as the model takes them from its block benches. It is
 a bound of the project's own, from the HBM budget. (5) The guarded design,
-from the sign-off run of signoff/delta_guard.toml at commit 4b08670
-(input_core extracted, SCRs and bias_mirror schematic). The figure is that
-run's worst corner, ss_hot; its figures at the other corners are not recorded,
-and the schematic column's run predates the guard. It holds with the powered
-guard of scr_up on, once the supply has settled; in the first microseconds
-after power-up, while the guard is still off, the pad capacitance is lower.
+from the sign-off run of signoff/delta_guard.toml at commit ba6c9f2
+(input_core extracted, SCRs and bias_mirror schematic; SIGNOFF OPEN on the two
+hot_plug rows of section 4.3). Its circuit is that of commit 4b08670, whose
+run gives the same 0.796 pF at ss_hot. The figure holds with the powered guard
+of scr_up on, once the supply has settled; in the first microseconds after
+power-up, while the guard is still off, it is lower. The schematic column's
+run predates the guard and gives no figure for this row.
 
 The figures below are taken at tt only, as the specification asks.
 
